@@ -1,0 +1,537 @@
+# Power oscillator layout
+
+import itertools
+import json
+import math
+import os
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import place  # noqa: E402
+
+CELL = "power_osc"
+PORTS = ["VDD", "GND", "EN", "LP_P", "LP_N"]
+TOPOLOGY = {
+    "MN1": ("sg13_hv_nmos", {"d": "LP_P", "g": "LP_N", "s": "TAIL", "b": "GND"}),
+    "MN2": ("sg13_hv_nmos", {"d": "LP_N", "g": "LP_P", "s": "TAIL", "b": "GND"}),
+    "MP1": ("sg13_hv_pmos", {"d": "LP_P", "g": "LP_N", "s": "VDD", "b": "VDD"}),
+    "MP2": ("sg13_hv_pmos", {"d": "LP_N", "g": "LP_P", "s": "VDD", "b": "VDD"}),
+    "MEN": ("sg13_hv_nmos", {"d": "TAIL", "g": "EN", "s": "GND", "b": "GND"}),
+    "CT1": ("cap_cmim", {"plus": "LP_P", "minus": "LP_N"}),
+    "CT2": ("cap_cmim", {"plus": "LP_N", "minus": "LP_P"}),
+}
+PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+
+# supply current of the running oscillator, mA
+AVERAGE_MA = 25.0
+PEAK_MA = 60.0
+
+# floorplan, um; x is measured from the axis of symmetry
+EN_HALF = 0.4
+CENTER_GAP = 0.8
+STACK_GAP = 0.3
+STACK_WIDTH = 0.8
+ROW_GAP_X = 0.5
+MIN_SPAN = 25.0
+MAX_SPAN = 30.0
+MIN_FINGER = 2.0
+RING_WIDTH = 0.5
+RING_MARGIN_X = 1.0
+RING_BOTTOM = 1.0
+BUS_SPLIT = 0.2
+ROW_SEPARATION = 0.45
+WELL_GAP = 1.4
+TAP_HEIGHT = 0.4
+TAP_PAD = 1.4
+TAP_CLEAR = 0.85
+SPINE_HEIGHT = 15.0
+TIE_WIDTH = 1.6
+TM1_SPACE = 1.7
+CROSS_CLEARANCE = 1.7
+MIM_GAP = 2.0
+
+
+def fail(message):
+    sys.stderr.write(f"power_osc: {message}\n")
+    sys.exit(1)
+
+
+def number(device, key, integer=False):
+    value = device.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        fail(f"device {device.get('name')} needs a positive number for '{key}', got {value!r}")
+    if integer:
+        if value != int(value):
+            fail(f"device {device.get('name')} needs a whole number for '{key}', got {value!r}")
+        return int(value)
+    return float(value)
+
+
+def read_sizes(path):
+    if not path:
+        fail("no sizes file given (use -rd sizes=PATH)")
+    if not os.path.isfile(path):
+        fail(f"sizes file {path} does not exist")
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        fail(f"sizes file {path} cannot be read as JSON: {error}")
+    if not isinstance(data, dict):
+        fail(f"sizes file {path} does not hold a JSON object")
+    if data.get("cell") != CELL:
+        fail(f"sizes file {path} is for cell {data.get('cell')!r}, not {CELL}")
+    if data.get("pins") != PORTS:
+        fail(f"sizes file {path} lists pins {data.get('pins')!r}, expected {PORTS}")
+    devices = data.get("devices")
+    if not isinstance(devices, list):
+        fail(f"sizes file {path} has no device list")
+
+    # check every device against the topology
+    sizes = {}
+    for device in devices:
+        if not isinstance(device, dict) or device.get("name") not in TOPOLOGY:
+            fail(f"sizes file {path} has an unexpected device entry {device!r}")
+        name = device["name"]
+        if name in sizes:
+            fail(f"device {name} appears twice in {path}")
+        model, nets = TOPOLOGY[name]
+        if device.get("model") != model:
+            fail(f"device {name} must be a {model}, got {device.get('model')!r}")
+        if device.get("nets") != nets:
+            fail(f"device {name} connects {device.get('nets')!r}, expected {nets}")
+        entry = {"w": number(device, "w"), "l": number(device, "l"), "m": number(device, "m", integer=True)}
+        if model != "cap_cmim":
+            entry["ng"] = number(device, "ng", integer=True)
+        sizes[name] = entry
+    missing = sorted(set(TOPOLOGY) - set(sizes))
+    if missing:
+        fail(f"sizes file {path} lacks devices {', '.join(missing)}")
+
+    # check what the floorplan needs
+    for left, right in (("MN1", "MN2"), ("MP1", "MP2"), ("CT1", "CT2")):
+        if sizes[left] != sizes[right]:
+            fail(f"{left} and {right} must have equal sizes to be drawn mirrored")
+    for name in ("MN1", "MP1", "MEN"):
+        finger = sizes[name]["w"] / sizes[name]["ng"]
+        if finger < MIN_FINGER:
+            fail(f"{name} has {finger:.3f} um fingers; this floorplan needs at least {MIN_FINGER} um")
+    cap = sizes["CT1"]
+    if min(cap["w"], cap["l"]) < 1.14 or cap["w"] * cap["l"] > 5625.0:
+        fail(f"cap_cmim unit {cap['w']} x {cap['l']} um is outside the kit's 1.14 um and 5625 um2 limits")
+    return sizes
+
+
+class Device:
+    def __init__(self, name, size, source, drain, gate):
+        self.name = name
+        self.kind = PCELLS[TOPOLOGY[name][0]]
+        self.fingers = size["ng"] * size["m"]
+        self.finger_width = size["w"] / size["ng"]
+        self.length = place.snap(size["l"])
+        self.pitch = 0.38 + self.length
+        self.nets = {"S": source, "D": drain}
+        self.gate = gate
+
+    def row_length(self, fingers):
+        return fingers * self.pitch + 0.30
+
+    def split(self, span, fingers=None):
+        fingers = self.fingers if fingers is None else fingers
+        per_row = max(1, int((span - 0.30) // self.pitch))
+        return spread(fingers, max(1, math.ceil(fingers / per_row)))
+
+
+def spread(fingers, rows):
+    base, extra = divmod(fingers, rows)
+    return [base + 1 if index < extra else base for index in range(rows)]
+
+
+def flip_role(role):
+    return "D" if role == "S" else "S"
+
+
+def reach(role):
+    return place.MosRow.reach(role == "S")
+
+
+def plan_rows(groups):
+    """Choose each device's first bottom role so that facing buses share nets, with GND at the bottom."""
+    best = None
+    for choice in itertools.product("SD", repeat=len(groups)):
+        rows = []
+        for (device, counts), first in zip(groups, choice):
+            role = first
+            for fingers in counts:
+                rows.append({"device": device, "fingers": fingers, "bottom": role, "top": flip_role(role)})
+                role = flip_role(role)
+        if rows[0]["device"].nets[rows[0]["bottom"]] != "GND":
+            continue
+        shared = sum(
+            1 for lower, upper in zip(rows, rows[1:])
+            if lower["device"].nets[lower["top"]] == upper["device"].nets[upper["bottom"]]
+        )
+        if best is None or shared > best[0]:
+            best = (shared, rows)
+    return best[1]
+
+
+class Floorplan:
+    """Left half of the cell in view coordinates (x < 0); the right half is its mirror image."""
+
+    def __init__(self, sizes):
+        self.cap = sizes["CT1"]
+        self.devices = {
+            "MP": Device("MP1", sizes["MP1"], "VDD", "LPD", "LPG"),
+            "MN": Device("MN1", sizes["MN1"], "TAIL", "LPD", "LPG"),
+            "MEN": Device("MEN", sizes["MEN"], "GND", "TAIL", "EN"),
+        }
+        self.report = []
+        self.plan_x()
+        self.plan_rows()
+        self.plan_y()
+        self.plan_buses()
+        self.plan_tank()
+
+    def plan_x(self):
+        self.line_width = max(3.0, place.width_for(AVERAGE_MA / 2, "Metal4") / 2)
+        self.center_inner = CENTER_GAP
+        self.center_outer = self.center_inner + max(self.line_width, 4.0)
+        self.stack_inner = self.center_outer + STACK_GAP
+        self.stack_outer = self.stack_inner + STACK_WIDTH
+        self.row_inner = self.stack_outer + ROW_GAP_X
+        self.plate_inner = self.center_outer - 0.5
+        self.edge_for_caps = self.plate_inner + self.cap["w"] + 1.2 + 1.0
+        self.span = min(max(self.edge_for_caps - 0.5 - self.row_inner, MIN_SPAN), MAX_SPAN)
+
+    def plan_rows(self):
+        devices = self.devices
+        enable = devices["MEN"]
+        halves = [math.ceil(enable.fingers / 2), enable.fingers // 2]
+        enable_rows = enable.split(self.span, halves[0])
+        enable_right = spread(halves[1], len(enable_rows))
+        self.plan = plan_rows([
+            (enable, enable_rows), (devices["MN"], devices["MN"].split(self.span)),
+            (devices["MP"], devices["MP"].split(self.span)),
+        ])
+        enable_index = 0
+        for row in self.plan:
+            if row["device"] is enable:
+                row["fingers_by_half"] = [row["fingers"], enable_right[enable_index]]
+                enable_index += 1
+            else:
+                row["fingers_by_half"] = [row["fingers"], row["fingers"]]
+            row["length"] = row["device"].row_length(max(row["fingers_by_half"]))
+
+        # size the ring and the outer lines from the longest row
+        self.pmos = [row for row in self.plan if row["device"].kind == "pmosHV"]
+        self.longest = max(row["length"] for row in self.plan)
+        self.longest_p = max(row["length"] for row in self.pmos)
+        self.edge_inner = max(self.edge_for_caps, self.row_inner + self.longest + 0.5)
+        self.edge_outer = self.edge_inner + self.line_width
+        self.ring_inner_x = self.row_inner + self.longest + RING_MARGIN_X
+        self.ring_outer_x = self.ring_inner_x + RING_WIDTH
+        self.half_width = max(self.edge_outer, self.ring_outer_x)
+
+    def plan_y(self):
+        self.ring_inner_low = RING_BOTTOM + RING_WIDTH
+        y = self.ring_inner_low + max(0.8, reach(self.plan[0]["bottom"]) + 0.3)
+        for index, row in enumerate(self.plan):
+            row["tap_below"] = False
+            if index > 0:
+                lower = self.plan[index - 1]
+                gap = reach(lower["top"]) + reach(row["bottom"]) + ROW_SEPARATION
+                if lower["device"].kind != row["device"].kind:
+                    gap = max(gap, WELL_GAP)
+
+                # share each pair of PMOS sources with an n-tap strip
+                if lower["device"] is row["device"] and row["device"].kind == "pmosHV" and row["bottom"] == "S":
+                    row["tap_below"] = True
+                    gap = max(gap, 2 * TAP_CLEAR + TAP_HEIGHT)
+                y = lower["y1"] + gap
+            row["y0"] = place.snap(y)
+            row["y1"] = place.snap(y + row["device"].finger_width)
+            row["mid"] = place.snap((row["y0"] + row["y1"]) / 2)
+
+        top = self.plan[-1]
+        self.tap_low = place.snap(top["y1"] + reach(top["top"]) + ROW_SEPARATION)
+        self.tap_high = self.tap_low + TAP_HEIGHT
+        self.well_high = self.tap_high + 0.62
+        self.ring_inner_high = self.well_high + 0.3
+        self.ring_top = self.ring_inner_high + RING_WIDTH
+
+    def plan_buses(self):
+        # merge the facing halves of neighbouring rows when their nets agree
+        buses = []
+        for index, row in enumerate(self.plan):
+            nets = row["device"].nets
+            low_range = (row["y0"], row["mid"] - BUS_SPLIT)
+            high_range = (row["mid"] + BUS_SPLIT, row["y1"])
+            row["own"] = {row["bottom"]: low_range, row["top"]: high_range}
+            net = nets[row["bottom"]]
+            if buses and buses[-1]["net"] == net and buses[-1]["rows"][-1] is self.plan[index - 1]:
+                buses[-1]["y1"] = low_range[1]
+                buses[-1]["rows"].append(row)
+            else:
+                buses.append({"net": net, "y0": low_range[0], "y1": low_range[1], "rows": [row]})
+            buses.append({"net": nets[row["top"]], "y0": high_range[0], "y1": high_range[1], "rows": [row]})
+        buses[0]["y0"] = RING_BOTTOM
+        self.buses = buses
+
+        # tie TAIL buses that do not merge with Metal4 columns
+        self.tails = [bus for bus in buses if bus["net"] == "TAIL"]
+        self.ties = []
+        if len(self.tails) > 1:
+            shortest = min(
+                row["device"].row_length(min(row["fingers_by_half"]))
+                for bus in self.tails for row in bus["rows"]
+            )
+            columns = math.ceil(place.width_for(AVERAGE_MA / 2, "Metal4") / TIE_WIDTH)
+            step = (shortest - 2.0 - TIE_WIDTH) / max(1, columns - 1)
+            for index in range(columns):
+                start = place.snap(self.row_inner + 1.0 + index * step)
+                self.ties.append((start, start + TIE_WIDTH))
+            self.report.append(f"{len(self.tails)} TAIL buses a half, tied by {columns} Metal4 columns "
+                               f"of {TIE_WIDTH} um")
+
+        # grow supply buses into TopMetal1 stripes that carry the peak current
+        self.stripe_height = place.width_for(PEAK_MA, "TopMetal1")
+        supply = [(bus["y0"], bus["y1"]) for bus in buses if bus["net"] == "VDD"]
+        self.supply = self.stripes(supply + [(self.tap_low, self.tap_low + TAP_PAD)])
+        self.ground = self.stripes([(bus["y0"], bus["y1"]) for bus in buses if bus["net"] == "GND"])
+        if self.supply[0][0] - self.ground[-1][1] < TM1_SPACE:
+            fail("the VDD and GND stripes overlap; the NMOS rows are too short for this floorplan")
+
+    def stripes(self, intervals):
+        grown = []
+        for y0, y1 in sorted(intervals):
+            if y1 - y0 < self.stripe_height:
+                middle = (y0 + y1) / 2
+                y0, y1 = middle - self.stripe_height / 2, middle + self.stripe_height / 2
+            if grown and y0 - grown[-1][1] < TM1_SPACE:
+                grown[-1] = (grown[-1][0], max(grown[-1][1], y1))
+            else:
+                grown.append((y0, y1))
+        return [(place.snap(y0), place.snap(y1)) for y0, y1 in grown]
+
+    def plan_tank(self):
+        cap = self.cap
+        self.cross_height = place.snap((cap["l"] - 0.4 - TM1_SPACE) / 2 - place.GRID)
+        if self.cross_height < 1.64:
+            fail(f"cap_cmim units {cap['l']} um long leave no room for the tank cross straps")
+        block_top = max(self.ring_top, self.supply[-1][1])
+        self.cap_low = place.snap(max(block_top + TM1_SPACE - 0.5, self.tap_low + TAP_PAD + 0.6))
+        self.cap_top = place.snap(self.cap_low + 1.2 + cap["m"] * cap["l"] + (cap["m"] - 1) * MIM_GAP)
+
+    def draw(self, canvas):
+        self.cuts = {"VDD": {}, "GND": {}}
+        left = self.draw_half(canvas, 0, "LP_P", True)
+        right = self.draw_half(canvas.mirrored(), 1, "LP_N", False)
+        self.draw_common(canvas, left["EN"] + right["EN"], left["LPG"] + right["LPG"])
+        for net in ("VDD", "GND"):
+            cuts = self.cuts[net]
+            counts = ", ".join(f"{count} {cut}" for cut, count in sorted(cuts.items()))
+            self.report.append(f"{net} stacks carry {place.capacity(cuts):.0f} mA average ({counts})")
+        stripe_ma = self.stripe_height * place.CURRENT["TopMetal1"]
+        self.report.append(f"VDD and GND stripes {self.stripe_height} um of TopMetal1, {stripe_ma:.0f} mA")
+        self.report.append(f"drain lines {self.line_width} um of Metal4 and Metal5, "
+                           f"{2 * self.line_width * place.CURRENT['Metal4']:.1f} mA")
+
+    def add_cuts(self, net, cuts):
+        for cut, count in cuts.items():
+            self.cuts[net][cut] = self.cuts[net].get(cut, 0) + count
+
+    def draw_half(self, view, half, drain_net, upper):
+        keepouts = [(-hi - 0.3, -lo + 0.3) for lo, hi in self.ties]
+        stubs = {"LPG": [], "EN": []}
+        totals = {}
+        for row in self.plan:
+            totals[row["device"].name] = totals.get(row["device"].name, 0) + row["fingers_by_half"][half]
+
+        # place rows, strap them and bring each gate to its line
+        for row in self.plan:
+            device = row["device"]
+            fingers = row["fingers_by_half"][half]
+            if fingers == 0:
+                continue
+            length = device.row_length(fingers)
+            placed = place.MosRow(view, device.kind, fingers, device.finger_width, device.length,
+                                  -(self.row_inner + length), row["y0"])
+            if abs(placed.length - length) > 0.011 or abs(placed.pitch - device.pitch) > 0.006:
+                fail(f"{device.kind} PCell drew a {placed.length:.3f} um row where {length:.3f} um was planned")
+            placed.strap(view, row["own"], min(0.44, placed.pitch - 0.3))
+            gate_side = "bottom" if row["bottom"] == "S" else "top"
+            pad = placed.gate(view, gate_side, (-self.stack_outer, -self.stack_inner))
+            target = 0.0 if device.gate == "EN" else -self.center_inner
+            view.rect("Metal4", -self.stack_inner - 0.01, pad[0], target, pad[1])
+            stubs[device.gate].append(pad)
+
+        # add n-taps between PMOS sources and pSD across PMOS drain gaps
+        for lower, row in zip(self.plan, self.plan[1:]):
+            if row["device"].kind != "pmosHV" or lower["device"] is not row["device"]:
+                continue
+            x_outer = -(self.row_inner + max(lower["length"], row["length"]))
+            if row["tap_below"]:
+                tap_y = lower["y1"] + TAP_CLEAR
+                place.tap_strip(view, x_outer, tap_y, -self.row_inner, tap_y + TAP_HEIGHT)
+                view.vias("Metal1", x_outer, tap_y, -self.row_inner, tap_y + TAP_HEIGHT)
+                view.rect("Metal2", x_outer, tap_y, -self.row_inner, tap_y + TAP_HEIGHT)
+                view.vias("Metal2", x_outer, tap_y, -self.row_inner, tap_y + TAP_HEIGHT)
+            else:
+                view.rect("pSD", x_outer - 0.18, lower["y1"], -self.row_inner + 0.18, row["y0"])
+
+        # draw buses
+        lowest_drain = None
+        for bus in self.buses:
+            members = [row for row in bus["rows"] if row["fingers_by_half"][half] > 0]
+            if not members:
+                continue
+            longest = max(row["device"].row_length(row["fingers_by_half"][half]) for row in members)
+            x_outer = -(self.row_inner + longest)
+            x_inner = -self.row_inner
+            y0, y1 = bus["y0"], bus["y1"]
+            if bus["net"] == "LPD":
+                lowest_drain = y0 if lowest_drain is None else min(lowest_drain, y0)
+                current = sum(
+                    AVERAGE_MA / 2 * row["fingers_by_half"][half] / totals[row["device"].name] for row in members
+                )
+                layers = min(3, max(1, math.ceil(current / (place.CURRENT["Metal3"] * (y1 - y0)))))
+                metals = place.METALS[2:2 + layers]
+                view.rect("Metal3", -self.edge_outer, y0, x_inner, y1)
+                view.vias("Metal3", -self.edge_outer, y0, -self.edge_inner, y1)
+
+                # stop the bus stack short of the drain line, which has its own Via4 array
+                for lo, hi in place.subtract((-self.edge_inner + 0.3, x_inner), keepouts):
+                    view.stack("Metal3", metals[-1], lo, y0, hi, y1)
+                for metal in metals[1:]:
+                    view.rect(metal, -self.edge_outer, y0, -self.edge_inner + 0.3, y1)
+                if half == 0:
+                    self.report.append(f"drain bus at y {y0:.2f}: {y1 - y0:.2f} um, {current:.1f} mA average, "
+                                       f"{'+'.join(metals)} for {layers * (y1 - y0) * place.CURRENT['Metal3']:.1f} mA")
+            elif bus["net"] in ("VDD", "GND"):
+                view.rect("Metal3", x_outer, y0, x_inner, y1)
+                cuts = view.stacks("Metal3", "TopMetal1", x_outer, y0, x_inner, y1, keepouts=keepouts)
+                self.add_cuts(bus["net"], cuts)
+            else:
+                view.rect("Metal3", x_outer, y0, x_inner, y1)
+
+        # tie TAIL buses
+        if self.ties:
+            tie_low = min(bus["y0"] for bus in self.tails)
+            tie_high = max(bus["y1"] for bus in self.tails)
+            for lo, hi in self.ties:
+                view.rect("Metal4", -hi, tie_low, -lo, tie_high)
+                for bus in self.tails:
+                    view.vias("Metal3", -hi, bus["y0"], -lo, bus["y1"])
+
+        # run the drain line at the outer edge and the gate line near the axis
+        cap_top = self.cap_top
+        for metal in ("Metal4", "Metal5"):
+            view.rect(metal, -self.edge_outer, lowest_drain, -self.edge_inner, cap_top)
+        view.vias("Metal4", -self.edge_outer, lowest_drain, -self.edge_inner, cap_top)
+        view.rect("TopMetal1", -self.edge_outer, self.cap_low + 0.8, -self.edge_inner, cap_top)
+        view.vias("Metal5", -self.edge_outer, self.cap_low + 0.8, -self.edge_inner, cap_top)
+        gate_low = min(pad[0] for pad in stubs["LPG"])
+        for metal in ("Metal4", "Metal5"):
+            view.rect(metal, -self.center_outer, gate_low, -self.center_inner, cap_top)
+        view.vias("Metal4", -self.center_outer, gate_low, -self.center_inner, cap_top)
+
+        # place tank units: top plate out to the drain line and across to the other half's gate line
+        cap = self.cap
+        for unit_index in range(cap["m"]):
+            mim_y = self.cap_low + 0.6 + unit_index * (cap["l"] + MIM_GAP)
+            unit = place.MimUnit(view, cap["w"], cap["l"], -(self.plate_inner + 0.6 + cap["w"]), mim_y)
+            view.rect("TopMetal1", -self.edge_outer, mim_y + 0.2, unit.top[0] + 1.0, mim_y + cap["l"] - 0.2)
+            if upper:
+                cross_low, cross_high = mim_y + cap["l"] - 0.2 - self.cross_height, mim_y + cap["l"] - 0.2
+            else:
+                cross_low, cross_high = mim_y + 0.2, mim_y + 0.2 + self.cross_height
+            cross_end = -unit.top[2] - CROSS_CLEARANCE
+            view.rect("TopMetal1", unit.top[2] - 1.0, cross_low, cross_end, cross_high)
+            view.vias("Metal5", self.center_inner, cross_low, cross_end, cross_high)
+
+        view.label("TopMetal1", drain_net, -self.edge_outer, cap_top - 2.0, -self.edge_inner, cap_top)
+        return stubs
+
+    def draw_common(self, canvas, enable_pads, gate_pads):
+        if min(pad[0] for pad in gate_pads) - max(pad[1] for pad in enable_pads) < 0.3:
+            fail("the enable and tank gate stubs collide")
+
+        # run the enable column down to the cell edge
+        canvas.rect("Metal4", -EN_HALF, 0.0, EN_HALF, max(pad[1] for pad in enable_pads))
+        canvas.label("Metal4", "EN", -EN_HALF, 0.0, EN_HALF, 0.8)
+
+        # join TAIL across the axis over the drain half of an enable row
+        crossing = next(row["own"]["D"] for row in self.plan if row["device"].name == "MEN")
+        canvas.rect("Metal3", -self.row_inner, crossing[0], self.row_inner, crossing[1])
+
+        # draw the well and the thick oxide
+        well_x = self.row_inner + self.longest_p + 0.62
+        canvas.rect("NWell", -well_x, self.pmos[0]["y0"] - 0.62, well_x, self.well_high)
+        oxide_x = self.ring_inner_x - 0.27
+        canvas.rect("ThickGateOx", -oxide_x, self.ring_inner_low + 0.27, oxide_x, self.ring_inner_high - 0.27)
+
+        # tie the well to VDD above the PMOS rows
+        tap_x = self.row_inner + self.longest_p
+        low, high = self.tap_low, self.tap_high
+        place.tap_strip(canvas, -tap_x, low, tap_x, high)
+        canvas.vias("Metal1", -tap_x, low, tap_x, high)
+        canvas.rect("Metal2", -tap_x, low, tap_x, high)
+        canvas.vias("Metal2", -tap_x, low, tap_x, high)
+        canvas.rect("Metal3", -tap_x, low, tap_x, low + TAP_PAD)
+        lines = [(-self.center_outer - 0.3, self.center_outer + 0.3)]
+        self.add_cuts("VDD", canvas.stacks("Metal3", "TopMetal1", -tap_x, low, tap_x, low + TAP_PAD, keepouts=lines))
+
+        # draw the guard ring, tied to GND
+        place.guard_ring(canvas, -self.ring_outer_x, RING_BOTTOM, self.ring_outer_x, self.ring_top, RING_WIDTH)
+
+        # add a substrate tap up the axis for NMOS rows out of the ring's reach
+        nmos_top = max(row["y1"] for row in self.plan if row["device"].kind == "nmosHV")
+        if nmos_top - self.ring_inner_low > SPINE_HEIGHT:
+            spine_top = min(nmos_top + 0.5, self.pmos[0]["y0"] - 0.62 - 0.7)
+            place.tap_strip(canvas, -0.25, self.ring_inner_low + 0.15, 0.25, spine_top, p_type=True)
+            for layer in ("Activ", "Metal1"):
+                canvas.rect(layer, -0.25, RING_BOTTOM, 0.25, self.ring_inner_low + 0.15)
+            self.report.append(f"substrate tap on the axis up to y {spine_top:.2f}")
+
+        # draw supply stripes, joined at both cell edges
+        for net, intervals in (("VDD", self.supply), ("GND", self.ground)):
+            for y0, y1 in intervals:
+                canvas.rect("TopMetal1", -self.half_width, y0, self.half_width, y1)
+            if len(intervals) > 1:
+                for side in (-1, 1):
+                    x_edge = side * self.half_width
+                    x_inner = x_edge - side * self.stripe_height
+                    canvas.rect("TopMetal1", x_edge, intervals[0][0], x_inner, intervals[-1][1])
+            canvas.label("TopMetal1", net, -self.half_width, intervals[0][0], -self.half_width + 2.0, intervals[0][1])
+
+
+def main():
+    started = time.time()
+    arguments = globals()
+    gds_path = arguments.get("gds")
+    if not gds_path:
+        fail("no output given (use -rd gds=PATH)")
+    sizes_path = arguments.get("sizes")
+    sizes = read_sizes(sizes_path)
+    print(f"power_osc: sizes from {sizes_path}")
+
+    floorplan = Floorplan(sizes)
+    rows = [row["fingers_by_half"] for row in floorplan.plan]
+    print(f"power_osc: {len(rows)} rows a half within {floorplan.span:.1f} um, fingers bottom to top {rows}")
+    canvas = place.Canvas(CELL)
+    floorplan.draw(canvas)
+    for line in floorplan.report:
+        print(f"power_osc: {line}")
+
+    canvas.write(gds_path)
+    box = canvas.top.dbbox()
+    print(f"power_osc: wrote {gds_path}")
+    print(f"power_osc: bounding box {box.width():.2f} x {box.height():.2f} um, "
+          f"({box.left:.2f}, {box.bottom:.2f}) to ({box.right:.2f}, {box.top:.2f}), {box.area():.0f} um2")
+    print(f"power_osc: drawn in {time.time() - started:.1f} s")
+
+
+main()

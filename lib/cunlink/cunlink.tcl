@@ -1,0 +1,139 @@
+# cunlink package
+
+namespace eval cunlink {
+    variable libdir [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $libdir]]
+}
+
+foreach part {spec complex transformer ngspice osc netlist bench} {
+    source [file join $cunlink::libdir $part.tcl]
+}
+
+package provide cunlink 0.1
+
+# Report an error of the tool and stop
+proc cunlink::fail {message} {
+    return -code error -errorcode {CUNLINK USER} $message
+}
+
+proc cunlink::usage {} {
+    return "usage: cunlink analyze|check-model|size|layout|views SPEC \[--build DIR\]"
+}
+
+proc cunlink::main {args} {
+    if {[llength $args] < 2} {
+        puts stderr [usage]
+        return 2
+    }
+    set command [lindex $args 0]
+    set specfile [lindex $args 1]
+    set options [dict create --build [file join [pwd] build]]
+    foreach {key value} [lrange $args 2 end] {
+        if {![dict exists $options $key] || $value eq ""} {
+            puts stderr "cunlink: unknown option '$key'"
+            puts stderr [usage]
+            return 2
+        }
+        dict set options $key $value
+    }
+    set known {size layout}
+    if {$command ni $known} {
+        puts stderr "cunlink: unknown command '$command' (known: [join $known {, }])"
+        return 2
+    }
+    try {
+        set spec [spec::load $specfile]
+        set build [file join [dict get $options --build] [dict get $spec design]]
+        cmd_[string map {- _} $command] $spec $build
+    } trap {CUNLINK} {message} {
+        puts stderr "cunlink: $message"
+        return 1
+    }
+    return 0
+}
+
+# Fill a template from templates/ with @KEY@ fields
+proc cunlink::template {name fields} {
+    variable root
+    set path [file join $root templates $name]
+    if {![file readable $path]} {
+        fail "template $path can't be read"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set map {}
+    dict for {key value} $fields {
+        lappend map @$key@ $value
+    }
+    set text [string map $map $text]
+    if {[regexp {@[A-Z_]+@} $text field]} {
+        fail "template $name leaves $field unfilled"
+    }
+    return $text
+}
+
+# Write a file, making its folder
+proc cunlink::write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Write the sizing note
+proc cunlink::sizing_note {spec cells} {
+    set lines [list "# Sizing of [dict get $spec design]" "" \
+        "Written by `cunlink size` from the specification file. Every value below is recomputed on each run." ""]
+    foreach cell $cells {
+        lappend lines "## [dict get $cell cell]" "" "| Quantity | Value | Reason |" "|---|---|---|"
+        foreach note [dict get $cell notes] {
+            lassign $note quantity value reason
+            lappend lines "| $quantity | $value | $reason |"
+        }
+        lappend lines ""
+    }
+    return [join $lines \n]
+}
+
+proc cunlink::cmd_size {spec build} {
+    set runs [file join $build runs size]
+    set osc [osc::size $spec [file join $runs devices]]
+    set files [dict create \
+        netlists/power_osc.spice [netlist::subckt $osc] \
+        netlists/power_osc.hv [join [netlist::hv_devices $osc] \n]\n \
+        netlists/transformer.spice [transformer::subckt $spec] \
+        sizes/power_osc.json [netlist::sizes_json $osc] \
+        benches/osc.sp [bench::osc $spec $osc] \
+        sizing.md [sizing_note $spec [list $osc]] \
+        sizing.tcl "power_osc {fosc_estimate [format %.6g [dict get $osc fosc_estimate]] ctank [format %.6g [dict get $osc ctank]] cdev [format %.6g [dict get $osc cdev]]}\n"]
+    dict for {name text} $files {
+        write_file [file join $build $name] $text
+        puts "cunlink: wrote [file join $build $name]"
+    }
+}
+
+proc cunlink::cmd_layout {spec build} {
+    variable root
+    set sizes [file join $build sizes power_osc.json]
+    if {![file readable $sizes]} {
+        fail "$sizes is missing, so run cunlink size first"
+    }
+    if {[auto_execok klayout] eq ""} {
+        fail "klayout is not on PATH"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    set gds [file join $build gds power_osc.gds]
+    file mkdir [file dirname $gds]
+    set ::env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
+    set script [file join $root layout power_osc.py]
+    if {[catch {exec klayout -zz -r $script -rd sizes=$sizes -rd gds=$gds 2>@1} output]} {
+        fail "layout of power_osc failed: [lindex [split [string trim $output] \n] end]"
+    }
+    if {![file exists $gds]} {
+        fail "klayout wrote no $gds"
+    }
+    puts "cunlink: wrote $gds"
+}

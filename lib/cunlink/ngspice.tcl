@@ -1,0 +1,110 @@
+# ngspice runner
+
+namespace eval cunlink::ngspice {
+    variable program ngspice
+}
+
+# Return the kit folder of the ngspice models
+proc cunlink::ngspice::kit_folder {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        return -code error -errorcode {CUNLINK NGSPICE} "PDK_ROOT is not set, so the ihp-sg13g2 models can't be found"
+    }
+    set folder [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    if {![file isdirectory $folder]} {
+        return -code error -errorcode {CUNLINK NGSPICE} "no ihp-sg13g2 ngspice models under $folder"
+    }
+    return $folder
+}
+
+# Return the model lines of a corner
+proc cunlink::ngspice::models {corner} {
+    set models [file join [kit_folder] models]
+    set parts [dict create \
+        tt      {mos_tt res_typ cap_typ hbt_typ 27} \
+        ss_cold {mos_ss res_wcs cap_wcs hbt_wcs -40} \
+        ss_hot  {mos_ss res_wcs cap_wcs hbt_wcs 125} \
+        ff_cold {mos_ff res_bcs cap_bcs hbt_bcs -40} \
+        ff_hot  {mos_ff res_bcs cap_bcs hbt_bcs 125}]
+    if {![dict exists $parts $corner]} {
+        return -code error -errorcode {CUNLINK NGSPICE} "unknown corner '$corner'"
+    }
+    lassign [dict get $parts $corner] mos res cap hbt temp
+    return [join [list \
+        ".lib $models/cornerMOShv.lib $mos" \
+        ".lib $models/cornerRES.lib $res" \
+        ".lib $models/cornerCAP.lib $cap" \
+        ".lib $models/cornerHBT.lib $hbt" \
+        ".temp $temp"] \n]
+}
+
+# Run a deck in its own folder and return what ngspice printed
+proc cunlink::ngspice::run {deck folder} {
+    variable program
+    if {[auto_execok $program] eq ""} {
+        return -code error -errorcode {CUNLINK NGSPICE} "ngspice is not on PATH"
+    }
+    file mkdir $folder
+    set osdi [file join [kit_folder] osdi]
+    set init [open [file join $folder .spiceinit] w]
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $init "osdi '[file join $osdi $model.osdi]'"
+    }
+    puts $init "set num_threads=1"
+    close $init
+    set path [file join $folder deck.sp]
+    set out [open $path w]
+    puts -nonewline $out $deck
+    close $out
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec $program -b deck.sp 2>@1} output]
+    } finally {
+        cd $here
+    }
+    set log [open [file join $folder ngspice.log] w]
+    puts $log $output
+    close $log
+    if {$status} {
+        return -code error -errorcode {CUNLINK NGSPICE} "ngspice failed on $path: [first_error $output]"
+    }
+    set problem [first_error $output]
+    if {$problem ne ""} {
+        return -code error -errorcode {CUNLINK NGSPICE} "ngspice reported an error on $path: $problem"
+    }
+    return $output
+}
+
+# Return the first error line of an ngspice log
+proc cunlink::ngspice::first_error {output} {
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)|failed!|simulation\(s\) aborted|timestep too small} $line]} {
+            return [string trim $line]
+        }
+    }
+    if {[string trim $output] eq ""} {
+        return "no output"
+    }
+    return ""
+}
+
+# Read named figures from ngspice output
+proc cunlink::ngspice::figures {output names} {
+    set found [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {
+            if {$name in $names} {
+                if {![string is double -strict $value]} {
+                    return -code error -errorcode {CUNLINK NGSPICE} "figure $name has an unreadable value '$value'"
+                }
+                dict set found $name [expr {double($value)}]
+            }
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            return -code error -errorcode {CUNLINK NGSPICE} "ngspice printed no figure '$name'"
+        }
+    }
+    return $found
+}

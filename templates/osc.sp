@@ -1,0 +1,41 @@
+* osc bench: power_osc driving the transformer model into a resistive secondary load
+@TRANSFORMER@
+VDD vdd 0 {vdd}
+VEN en 0 PWL(0 0 @TEN@ 0 @TENRISE@ {vdd})
+Xdut vdd 0 en lp_p lp_n power_osc
+Xtx lp_p lp_n ls_p ls_n transformer
+RLOAD ls_p ls_n @RLOAD@
+CLOAD ls_p ls_n @CLOAD@
+RREF ls_n 0 1meg
+
+* start the differential swing, which the balanced pair can't do alone
+IKICK lp_n lp_p PULSE(0 @IKICK@ @TKICK@ 0.2n 0.2n 2n 1)
+
+.control
+op
+let en_low_current_ua = -i(vdd)*1e6
+print en_low_current_ua
+tran @TSTEP@ @TSTOP@
+let vdiff = v(lp_p) - v(lp_n)
+let vsec = v(ls_p) - v(ls_n)
+let psec = vsec*vsec/@RLOAD@
+let psup = -v(vdd)*i(vdd)
+meas tran tfirst when vdiff=0 rise=1 td=@TMEASURE@
+meas tran tlast when vdiff=0 rise=@LASTRISE@ td=@TMEASURE@
+meas tran pload avg psec from=tfirst to=tlast
+meas tran pvdd avg psup from=tfirst to=tlast
+let fosc_mhz = @PERIODS@/(tlast - tfirst)/1e6
+let pload_mw = pload*1e3
+let idd_ma = pvdd/mean(v(vdd))*1e3
+let efficiency_pct = 100*pload/pvdd
+let hv_max_v = 0
+@HVMAX@
+let points = length(time)
+print fosc_mhz
+print idd_ma
+print pload_mw
+print efficiency_pct
+print hv_max_v
+print points
+.endc
+.end

@@ -1,0 +1,8 @@
+# Load range without a maximum value
+design supply_tile
+kit ihp-sg13g2
+vdd 3.3
+vout 1.5
+load {min 0 max}
+corners {tt ss_cold ss_hot ff_cold ff_hot}
+transformer {lp 8e-9 ls 8e-9 k 0.75 rp 2.2 rs 2.2 cp 1e-12}

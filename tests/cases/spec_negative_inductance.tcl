@@ -1,0 +1,8 @@
+# Negative primary inductance
+design supply_tile
+kit ihp-sg13g2
+vdd 3.3
+vout 1.5
+load {min 0 max 5e-3}
+corners {tt ss_cold ss_hot ff_cold ff_hot}
+transformer {lp -8n ls 8e-9 k 0.75 rp 2.2 rs 2.2 cp 1e-12}

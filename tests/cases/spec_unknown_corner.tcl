@@ -1,0 +1,8 @@
+# Corner outside the signoff set
+design supply_tile
+kit ihp-sg13g2
+vdd 3.3
+vout 1.5
+load {min 0 max 5e-3}
+corners {tt ss_warm ff_hot}
+transformer {lp 8e-9 ls 8e-9 k 0.75 rp 2.2 rs 2.2 cp 1e-12}

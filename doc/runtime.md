@@ -1,0 +1,23 @@
+# Bench run times
+
+The figures below are wall-clock times of single ngspice runs on one thread. Each issue adds its own benches to this page, so you can see how close the CI run is to its 60-minute budget on a 2-core machine.
+
+## osc bench on the extracted power_osc
+
+Run: `signoff run signoff/cunlink.toml --only spec` wrote one deck per corner (the osc bench with signoff's flat Magic extraction of `power_osc`, capacitance only). Each deck was then rerun alone, one after the other, with `ngspice -b run.sp` and `set num_threads=1`, on the 8-core design machine with no other simulation running. The bench simulates 190 ns with a 50 ps step limit.
+
+| Corner | Run time | Accepted time points | Cost of one point |
+|---|---|---|---|
+| tt | 21.0 s | 3843 | 5.5 ms |
+| ss_cold | 19.8 s | 3836 | 5.2 ms |
+| ss_hot | 20.1 s | 3833 | 5.2 ms |
+| ff_cold | 25.3 s | 3877 | 6.5 ms |
+| ff_hot | 19.8 s | 3834 | 5.2 ms |
+
+The extracted netlist holds 292 MOS instances, one for each finger, because Magic does not merge parallel fingers. The same bench on the schematic netlist (5 MOS instances) took 0.39 s for 3957 points at tt, about 0.1 ms per point, so the extracted run is about 50 times slower. The project's own merged extraction is not built yet.
+
+An earlier run of the same bench with a 20 ps step limit took 42 to 47 s per corner for about 9530 points (4.4 to 4.9 ms per point). The fosc, efficiency and hv_max_v figures of the schematic moved by less than 0.5% between the two step limits at tt, so the bench now uses 50 ps.
+
+## Whole sign-off run
+
+`signoff run signoff/cunlink.toml` took 61 s of wall time on the design machine with the 20 ps bench (drc 7 s, lvs 2 s, pex 2 s, spec 55 s with the five corners in parallel, faults 5 s), and `--only spec` took 29 s with the 50 ps bench. On a 2-core machine the five osc runs take about two minutes.
