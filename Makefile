@@ -6,15 +6,24 @@ BUILD := build/$(DESIGN)
 PYTHON_EXE ?= python3
 CUNLINK := bin/cunlink
 
-.PHONY: all size layout signoff test check-layout clean
+.PHONY: all size layout analyze check-model link-report signoff test check-layout clean
 
-all: layout
+all: layout analyze check-model
 
 size:
 	$(CUNLINK) size $(SPEC)
 
 layout: size
 	$(CUNLINK) layout $(SPEC)
+
+analyze: size
+	$(CUNLINK) analyze $(SPEC)
+
+check-model: size
+	$(CUNLINK) check-model $(SPEC)
+
+link-report: size
+	$(CUNLINK) check-model $(SPEC) --report doc/link_check.md
 
 check-layout:
 	$(PYTHON_EXE) checks/guard_ring.py $(BUILD)/gds/power_osc.gds --cell power_osc --ground GND

@@ -3,7 +3,8 @@
 VDD vdd 0 {vdd}
 VEN en 0 PWL(0 0 @TEN@ 0 @TENRISE@ {vdd})
 Xdut vdd 0 en lp_p lp_n power_osc
-Xtx lp_p lp_n ls_p ls_n transformer
+VPRIMARY lp_p lp_tx 0
+Xtx lp_tx lp_n ls_p ls_n transformer
 RLOAD ls_p ls_n @RLOAD@
 CLOAD ls_p ls_n @CLOAD@
 RREF ls_n 0 1meg
@@ -20,14 +21,19 @@ let vdiff = v(lp_p) - v(lp_n)
 let vsec = v(ls_p) - v(ls_n)
 let psec = vsec*vsec/@RLOAD@
 let psup = -v(vdd)*i(vdd)
+let pprimary = vdiff*i(vprimary)
 meas tran tfirst when vdiff=0 rise=1 td=@TMEASURE@
 meas tran tlast when vdiff=0 rise=@LASTRISE@ td=@TMEASURE@
 meas tran pload avg psec from=tfirst to=tlast
 meas tran pvdd avg psup from=tfirst to=tlast
+meas tran ptx avg pprimary from=tfirst to=tlast
+meas tran iprimary avg i(vprimary) from=tfirst to=tlast
 let fosc_mhz = @PERIODS@/(tlast - tfirst)/1e6
 let pload_mw = pload*1e3
 let idd_ma = pvdd/mean(v(vdd))*1e3
 let efficiency_pct = 100*pload/pvdd
+let ptx_mw = ptx*1e3
+let iprimary_ma = iprimary*1e3
 let hv_max_v = 0
 @HVMAX@
 let points = length(time)
@@ -35,6 +41,8 @@ print fosc_mhz
 print idd_ma
 print pload_mw
 print efficiency_pct
+print ptx_mw
+print iprimary_ma
 print hv_max_v
 print points
 .endc

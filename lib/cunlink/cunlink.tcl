@@ -5,7 +5,7 @@ namespace eval cunlink {
     variable root [file dirname [file dirname $libdir]]
 }
 
-foreach part {spec complex transformer ngspice osc netlist bench} {
+foreach part {spec complex transformer ngspice osc netlist bench analysis check report} {
     source [file join $cunlink::libdir $part.tcl]
 }
 
@@ -17,7 +17,7 @@ proc cunlink::fail {message} {
 }
 
 proc cunlink::usage {} {
-    return "usage: cunlink analyze|check-model|size|layout|views SPEC \[--build DIR\]"
+    return "usage: cunlink analyze|check-model|size|layout SPEC \[--build DIR\] \[--report FILE\]"
 }
 
 proc cunlink::main {args} {
@@ -27,7 +27,7 @@ proc cunlink::main {args} {
     }
     set command [lindex $args 0]
     set specfile [lindex $args 1]
-    set options [dict create --build [file join [pwd] build]]
+    set options [dict create --build [file join [pwd] build] --report ""]
     foreach {key value} [lrange $args 2 end] {
         if {![dict exists $options $key] || $value eq ""} {
             puts stderr "cunlink: unknown option '$key'"
@@ -36,7 +36,8 @@ proc cunlink::main {args} {
         }
         dict set options $key $value
     }
-    set known {size layout}
+    dict set options spec $specfile
+    set known {analyze check-model size layout}
     if {$command ni $known} {
         puts stderr "cunlink: unknown command '$command' (known: [join $known {, }])"
         return 2
@@ -44,7 +45,7 @@ proc cunlink::main {args} {
     try {
         set spec [spec::load $specfile]
         set build [file join [dict get $options --build] [dict get $spec design]]
-        cmd_[string map {- _} $command] $spec $build
+        cmd_[string map {- _} $command] $spec $build $options
     } trap {CUNLINK} {message} {
         puts stderr "cunlink: $message"
         return 1
@@ -96,7 +97,7 @@ proc cunlink::sizing_note {spec cells} {
     return [join $lines \n]
 }
 
-proc cunlink::cmd_size {spec build} {
+proc cunlink::cmd_size {spec build options} {
     set runs [file join $build runs size]
     set osc [osc::size $spec [file join $runs devices]]
     set files [dict create \
@@ -113,7 +114,7 @@ proc cunlink::cmd_size {spec build} {
     }
 }
 
-proc cunlink::cmd_layout {spec build} {
+proc cunlink::cmd_layout {spec build options} {
     variable root
     set sizes [file join $build sizes power_osc.json]
     if {![file readable $sizes]} {

@@ -50,6 +50,7 @@ proc cunlink::ngspice::run {deck folder} {
         puts $init "osdi '[file join $osdi $model.osdi]'"
     }
     puts $init "set num_threads=1"
+    puts $init "set numdgt=12"
     close $init
     set path [file join $folder deck.sp]
     set out [open $path w]
@@ -57,18 +58,22 @@ proc cunlink::ngspice::run {deck folder} {
     close $out
     set here [pwd]
     cd $folder
+    # Keep stderr apart, because its notes can split a line of stdout
     try {
-        set status [catch {exec $program -b deck.sp 2>@1} output]
+        set status [catch {exec $program -b deck.sp 2> ngspice.err} output]
     } finally {
         cd $here
     }
+    set handle [open [file join $folder ngspice.err]]
+    set messages [read $handle]
+    close $handle
     set log [open [file join $folder ngspice.log] w]
     puts $log $output
     close $log
     if {$status} {
-        return -code error -errorcode {CUNLINK NGSPICE} "ngspice failed on $path: [first_error $output]"
+        return -code error -errorcode {CUNLINK NGSPICE} "ngspice failed on $path: [first_error $messages\n$output]"
     }
-    set problem [first_error $output]
+    set problem [first_error $messages\n$output]
     if {$problem ne ""} {
         return -code error -errorcode {CUNLINK NGSPICE} "ngspice reported an error on $path: $problem"
     }

@@ -30,6 +30,8 @@ make test
 |---|---|
 | `bin/cunlink size SPEC` | sized netlists, the transformer subcircuit, the osc testbench, the layout sizes and `sizing.md` under `build/DESIGN/` |
 | `bin/cunlink layout SPEC` | runs the KLayout scripts with the sizes and writes `build/DESIGN/gds/` |
+| `bin/cunlink analyze SPEC` | the link analysis over the R_RECT, C_RECT and frequency grid, as `build/DESIGN/analysis/link_analysis.csv` and a short Markdown table |
+| `bin/cunlink check-model SPEC` | the same grid simulated in ngspice, the Z-parameter read-back and the DC loss, with every miss listed in `build/DESIGN/link_check.md` (`--report FILE` writes it elsewhere) |
 
 A missing key, a number that can't be read, a value out of range, an unknown corner or design, or a kit other than ihp-sg13g2 stops the tool with one line that names the key and the value, and nothing under `build/` is written.
 
@@ -60,6 +62,24 @@ The osc testbench drives the transformer model into 200 Ω parallel to 8 pF on t
 | hv_max_v | largest voltage across two terminals of any hv MOS | 3.6 V |
 | en_low_current_ua | VDD current with the footer off | 10 µA |
 
+## Link analysis
+
+The transformer is a lumped coupled-inductor model (L_P, L_S, k, R_P, R_S and C_P from the specification file), written as the subcircuit `transformer` in `build/DESIGN/netlists/transformer.spice`. It is an assumption of the design, not a field-solver result. `cunlink analyze` evaluates the RC-loaded transformer expressions of the on-chip galvanic isolation thesis (section 2.2.2 and Appendix A) at every point of a grid of R_RECT (100 to 400 Ω), C_RECT (0.5 to 12 pF) and frequency (200 to 600 MHz). It gives n, L_EQ, Q_EQ, R_EQ, C_EQ, Z_IN and η_TX_AC once with R_S neglected (Eq. A.3 to A.7) and once with the R_S-corrected load (Eq. A.8 to A.11).
+
+Eq. A.10 prints C_EQ in its correction term, which is consistent only for n = 1. Both that form and the secondary-side capacitance C_RECT·R_RECT/(R_RECT + R_S) are kept as columns. The DC loss of Eq. 2.9 and the efficiency η_TX of Eq. 2.10 are given for two cases: the complementary pair, whose primary carries only the small mean current that the osc bench measures, and a centre-tapped primary carrying I_DD/2 in each half.
+
+The rows below are part of one run of `cunlink analyze specs/supply_tile.tcl` (R_RECT = 200 Ω, C_RECT = 9 pF, I_DD = 25.6 mA from the osc bench at tt).
+
+| f (MHz) | R_EQ (Ω) | C_EQ (pF) | abs(Z_IN) (Ω) | η_TX_AC, R_S neglected | η_TX_AC, printed A.10 | η_TX_AC, secondary-side A.10 | η_TX, centre tap |
+|---|---|---|---|---|---|---|---|
+| 200 | 113.7 | 15.83 | 11.05 | 0.1409 | 0.1173 | 0.1305 | 0.1284 |
+| 300 | 113.7 | 15.83 | 18.15 | 0.3419 | 0.2402 | 0.2973 | 0.2925 |
+| 400 | 113.7 | 15.83 | 29.28 | 0.6271 | 0.3619 | 0.503 | 0.4948 |
+| 500 | 113.7 | 15.83 | 54.93 | 0.8903 | 0.4193 | 0.6513 | 0.6406 |
+| 600 | 113.7 | 15.83 | 115.3 | 0.9804 | 0.3781 | 0.6487 | 0.6381 |
+
+`cunlink check-model` holds every computed figure against an ngspice AC run of the same subcircuit within 15%, reads L_P, L_S, Q_P, Q_S and k back from Z11, Z22 and Z21 within 1%, and checks the DC loss with an operating point. A miss is listed and does not stop the flow. `doc/link_check.md` is the report of the default specification (renew it with `make link-report`). It shows where the simplified expressions stop holding, mostly near and above the secondary resonance, and that the simulation supports the secondary-side form of Eq. A.10.
+
 ## Folders
 
 | Folder | Contents |
@@ -72,4 +92,4 @@ The osc testbench drives the transformer model into 200 Ω parallel to 8 pF on t
 | checks/ | the project's own layout checks |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tcltest and Python tests, tests/cases/, tests/fixtures/, tests/faults/ |
-| doc/ | design review table and run times |
+| doc/ | design review table, run times and the link check report |

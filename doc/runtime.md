@@ -21,3 +21,7 @@ An earlier run of the same bench with a 20 ps step limit took 42 to 47 s per cor
 ## Whole sign-off run
 
 `signoff run signoff/cunlink.toml` took 61 s of wall time on the design machine with the 20 ps bench (drc 7 s, lvs 2 s, pex 2 s, spec 55 s with the five corners in parallel, faults 5 s), and `--only spec` took 29 s with the 50 ps bench. On a 2-core machine the five osc runs take about two minutes.
+
+## Link analysis and model check
+
+Run: `taskset -c 0 bin/cunlink check-model specs/supply_tile.tcl`, three times in a row on one core of the design machine, after `cunlink size`. It simulates the 125-point AC grid in one ngspice process, the Z-parameter read-back and the DC operating point, and it reruns the osc bench at tt on the schematic for I_DD. The three runs took 1.05, 0.78 and 0.64 s of wall time, well inside the minute that the check may take. `cunlink analyze` took 0.70 s in the same way, most of it in the osc bench.
