@@ -6,15 +6,35 @@ BUILD := build/$(DESIGN)
 PYTHON_EXE ?= python3
 CUNLINK := bin/cunlink
 
-.PHONY: all size layout analyze check-model link-report signoff test check-layout clean
+.PHONY: all size layout extract analyze check-model link-report link-study signoff test check-layout clean
 
-all: layout analyze check-model
+SIZED := $(BUILD)/sizing.tcl
+DRAWN := $(BUILD)/gds/.drawn
+EXTRACTED := $(BUILD)/extracted/.extracted
 
-size:
+all: layout extract analyze check-model
+
+size: $(SIZED)
+
+$(SIZED): $(SPEC) $(wildcard lib/cunlink/*.tcl) $(wildcard templates/*.sp)
 	$(CUNLINK) size $(SPEC)
 
-layout: size
+layout: $(DRAWN)
+
+$(DRAWN): $(SIZED) $(wildcard layout/*.py)
 	$(CUNLINK) layout $(SPEC)
+	touch $@
+
+CELLS ?= power_osc rectifier reservoir
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(DRAWN) layout/extract.tcl layout/extract.sh
+	for cell in $(CELLS); do \
+		layout/extract.sh $$cell $(BUILD)/gds/$$cell.gds $(BUILD)/netlists/$$cell.spice \
+			$(BUILD)/extracted/$$cell.spice c || exit 1; \
+	done
+	touch $@
 
 analyze: size
 	$(CUNLINK) analyze $(SPEC)
@@ -25,14 +45,18 @@ check-model: size
 link-report: size
 	$(CUNLINK) check-model $(SPEC) --report doc/link_check.md
 
+link-study: size
+	$(CUNLINK) study $(SPEC) --report doc/link_study.md
+
 check-layout:
 	$(PYTHON_EXE) checks/guard_ring.py $(BUILD)/gds/power_osc.gds --cell power_osc --ground GND
+	$(PYTHON_EXE) checks/guard_ring.py $(BUILD)/gds/rectifier.gds --cell rectifier --ground GND
 
 signoff: all
 	signoff run signoff/cunlink.toml
 
 test: all
-	tclsh tests/all.tcl
+	CUNLINK_BUILD=build tclsh tests/all.tcl
 	CUNLINK_OSC_GDS=$(BUILD)/gds/power_osc.gds $(PYTHON_EXE) -m unittest -v tests/test_guard_ring.py
 
 clean:

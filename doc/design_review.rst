@@ -1,8 +1,10 @@
 Design review table
 ===================
 
-The architecture was reviewed once before design work began, and the
-findings below come from that review. Each row gives the failing case, its
+The architecture was reviewed once before design work began, and findings
+1 to 12 come from that review. Cases 13 to 18 come from a second review of
+the plan, which read the plan and the specification without simulating; each
+was checked here with the shortest simulation that could show it. Each row gives the failing case, its
 severity, what the architecture changed (or why nothing was changed) and the
 bench, study or test of this repository that covers it. Where the covering
 part is not built yet, the row says "not covered yet" and names the part of
@@ -25,8 +27,13 @@ the order of work that will cover it.
      - blocks the specification
      - Upper PMOS gates coupled through capacitors and held at VRECT
        through rppd, idle-current budget of 10 µA.
-     - Not covered yet: the rectifier bench's idle-current deck at V_H with
-       the link stopped, at every corner (rectifier and link study).
+     - The idle bench starts the link at V_L, stops it at V_H and reads the
+       current that the undriven bridge draws from VRECT, held to 10 µA at
+       every corner by the project row ``idle_current``. On the extracted
+       netlist the undriven bridge first oscillated by itself from VRECT at
+       ff_hot (8.3 mA), so two hv NMOS now hold LS_P and LS_N at GND while
+       the link is stopped (rectifier input STOP). doc/link_study.md gives
+       the idle current per corner (below 1 µA).
    * - 2
      - At mid loads in bursts, a 40 ns minimum off time and a clocked
        restart let VRECT fall near 1.4 V, under the LDO's 1.8 V input.
@@ -73,26 +80,29 @@ the order of work that will cover it.
      - Own merged extraction, start-up within 2 µs simulated for 3 µs,
        steady runs of 0.5 µs from initial conditions.
      - doc/runtime.md records each osc bench run and the cost of a
-       transient point on signoff's extracted ``power_osc``, and .ci/run
-       prints the time of each step. The merged extraction is not built
-       yet (rectifier and link study).
+       transient point on signoff's extracted ``power_osc`` and on the
+       project's merged extraction (layout/extract.tcl), which signoff now
+       simulates for every cell, and .ci/run prints the time of each step.
    * - 7
      - With a 20 pF tank, η_TX_AC of 52% and f_osc of 400 MHz cannot both
        hold.
      - degrades margin
      - η_TX_AC budgeted at 44% with 15 pF on the primary and 7 to 9 pF on
        the secondary.
-     - Not covered yet: the link study and the locked efficiency and fosc
-       rows (link core). The oscillator's tank is sized for 400 MHz into
-       200 Ω parallel to 8 pF (build/supply_tile/sizing.md).
+     - The co-design loop tunes the tank with the rectifier as load, and
+       doc/link_study.md gives f_osc and the VDD-to-VRECT efficiency at
+       5 mA per corner (10 to 12%, under the 13% budget). The locked
+       efficiency and fosc rows are not covered yet (link core).
    * - 8
      - The ripple budget ignored the hold-up bound of 5.25 mA × 1.25 ns /
        120 pF = 55 mVpp.
      - degrades margin
      - At least 26 dB of LDO rejection at 2·f_osc, printed by the psrr
        bench.
-     - Not covered yet: the locked ripple row and the psrr bench (LDO and
-       link core).
+     - doc/link_study.md compares the VRECT ripple at 5 mA with the
+       hold-up bound at every corner. The ripple lies above the bound, which
+       is listed as a miss in signoff/pending. The locked ripple row and the
+       psrr bench are not covered yet (LDO and link core).
    * - 9
      - A quarter-width pass device still carries 6 to 7 mA at VRECT of
        2.35 V, so the fault may not fail a steady run at 5 mA.
@@ -120,3 +130,66 @@ the order of work that will cover it.
      -
      - None.
      - Nothing to cover.
+   * - 13
+     - The rectifier's AC-coupled PMOS gates rise above VRECT when the
+       link restarts, because the coupling capacitor holds VRECT from the
+       idle state, and the gate then sees over 3.6 V to its drain.
+     - degrades margin (oxide reliability)
+     - Case held. A clamp PMOS from each gate to VRECT, gated by the
+       PMOS's own drain, was added and sized at 10% of the PMOS width.
+       It holds steady operation under 3.6 V, but the first cycles after a
+       restart still reach 3.6 to 3.7 V at some corners.
+     - The project row ``link_hv_stress`` holds steady operation. The
+       restart figure is a figure of the idle and burst benches in
+       doc/link_study.md and stands as a listed miss in signoff/pending.
+   * - 14
+     - With the thresholds 5% low, the tile bursts at 5 mA at ff_cold and
+       the restart dip from V_L falls under 1.8 V, yet the ripple row runs
+       with nominal thresholds.
+     - blocks the specification
+     - Case held for the plan. The window is set from the thresholds at
+       -5%: VRECT at 5 mA must stay below 0.95 V_H, and the restart dip is
+       computed from 0.95 V_L. The link meets both (2.52 V at ff_cold, dip
+       to 1.81 V).
+     - The project rows ``link_no_burst`` (0.95 V_H at 5 mA) and
+       ``burst_vrect_floor`` (burst bench with both thresholds at -5% and
+       +5%), and the study's window table. The steady bench with shifted
+       thresholds is not built yet (link core).
+   * - 15
+     - The LDO has no budget for the burst waveform on VRECT, its largest
+       disturbance, and the psrr and linestep benches look only at f_osc,
+       2 f_osc and a slow step.
+     - blocks the specification
+     - Rule for the LDO: drive ``ldo`` with the burst waveform at its real
+       slopes at 0, 1, 2.5 and 4 mA and hold VOUT to 1.455 to 1.545 V.
+     - Not covered yet (LDO), listed in signoff/pending.
+   * - 16
+     - The 3 µs start-up bench takes its final value from its own last
+       point, so a slow tail can pass the 20 µs settling row.
+     - blocks the specification
+     - Rule for the startup bench: take the final value from the steady
+       bench's vout_mean_v at the same corner and load, and fail unless
+       VOUT enters that 2% band and stays there to the end.
+     - Not covered yet (link core), listed in signoff/pending.
+   * - 17
+     - Nothing starts the oscillator's differential swing. From idle, a
+       simulation of the balanced pair took 52 ns to reach 2 V on the
+       secondary, against a restart budget of 8 ns.
+     - blocks the specification
+     - Case held and fixed. ``power_osc`` has a start pulse: a stack of
+       two hv NMOS pulls LP_N low while EN is high and its delayed inverse
+       is still high, with a matched dummy stack on LP_P.
+     - The osc bench starts from idle with no stimulus but EN and prints
+       start_ns, held to 8 ns at every corner by the project row
+       ``osc_start``. The loadstep timing at the V_L crossing is not built
+       yet (link core).
+   * - 18
+     - The no-load run is shorter than one burst cycle, so the quiescent
+       row can pass with only the control current.
+     - degrades margin (stretch row)
+     - Rule for the steady bench: average iq_ua over whole burst cycles,
+       from one V_L crossing to the next, and fail a run that holds no
+       full cycle. The link study also found that the link's open-circuit
+       voltage lies below V_H at four corners, so it would not stop at no
+       load at all.
+     - Not covered yet (link core), listed in signoff/pending.

@@ -21,7 +21,20 @@ TOPOLOGY = {
     "MEN": ("sg13_hv_nmos", {"d": "TAIL", "g": "EN", "s": "GND", "b": "GND"}),
     "CT1": ("cap_cmim", {"plus": "LP_P", "minus": "LP_N"}),
     "CT2": ("cap_cmim", {"plus": "LP_N", "minus": "LP_P"}),
+    "MK1": ("sg13_hv_nmos", {"d": "LP_N", "g": "EN", "s": "KICK", "b": "GND"}),
+    "MK2": ("sg13_hv_nmos", {"d": "KICK", "g": "ENDB", "s": "GND", "b": "GND"}),
+    "MKD1": ("sg13_hv_nmos", {"d": "LP_P", "g": "EN", "s": "KICKD", "b": "GND"}),
+    "MKD2": ("sg13_hv_nmos", {"d": "KICKD", "g": "GND", "s": "GND", "b": "GND"}),
+    "MI1P": ("sg13_hv_pmos", {"d": "E1", "g": "EN", "s": "VDD", "b": "VDD"}),
+    "MI1N": ("sg13_hv_nmos", {"d": "E1", "g": "EN", "s": "GND", "b": "GND"}),
+    "MI2P": ("sg13_hv_pmos", {"d": "E2", "g": "E1", "s": "VDD", "b": "VDD"}),
+    "MI2N": ("sg13_hv_nmos", {"d": "E2", "g": "E1", "s": "GND", "b": "GND"}),
+    "MI3P": ("sg13_hv_pmos", {"d": "ENDB", "g": "E2", "s": "VDD", "b": "VDD"}),
+    "MI3N": ("sg13_hv_nmos", {"d": "ENDB", "g": "E2", "s": "GND", "b": "GND"}),
+    "CD1": ("cap_cmim", {"plus": "E1", "minus": "GND"}),
+    "CD2": ("cap_cmim", {"plus": "E2", "minus": "GND"}),
 }
+STAGES = [("MI1P", "MI1N"), ("MI2P", "MI2N"), ("MI3P", "MI3N")]
 PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 
 # supply current of the running oscillator, mA
@@ -46,11 +59,23 @@ WELL_GAP = 1.4
 TAP_HEIGHT = 0.4
 TAP_PAD = 1.4
 TAP_CLEAR = 0.85
-SPINE_HEIGHT = 15.0
 TIE_WIDTH = 1.6
 TM1_SPACE = 1.7
 CROSS_CLEARANCE = 1.7
 MIM_GAP = 2.0
+
+# kick row and delay chain, um
+KICK_GAP = 1.0
+CHAIN_GAP = 1.0
+CHAIN_WELL_GAP = 1.3
+CHAIN_PAD = 0.3
+CHAIN_RAIL = 0.3
+
+# delay-chain loads, um
+LOAD_CLEAR = 1.2
+FEED_INNER = 1.0
+FEED_HEIGHT = 2.0
+PICKUP_HALF = 0.145
 
 
 def fail(message):
@@ -111,21 +136,39 @@ def read_sizes(path):
         fail(f"sizes file {path} lacks devices {', '.join(missing)}")
 
     # check what the floorplan needs
-    for left, right in (("MN1", "MN2"), ("MP1", "MP2"), ("CT1", "CT2")):
+    for left, right in (("MN1", "MN2"), ("MP1", "MP2"), ("CT1", "CT2"), ("MKD1", "MK1"), ("MKD2", "MK2"),
+                        ("CD1", "CD2")):
         if sizes[left] != sizes[right]:
             fail(f"{left} and {right} must have equal sizes to be drawn mirrored")
-    for name in ("MN1", "MP1", "MEN"):
+    for name in ("MN1", "MP1", "MEN", "MK1", "MK2"):
         finger = sizes[name]["w"] / sizes[name]["ng"]
         if finger < MIN_FINGER:
             fail(f"{name} has {finger:.3f} um fingers; this floorplan needs at least {MIN_FINGER} um")
-    cap = sizes["CT1"]
-    if min(cap["w"], cap["l"]) < 1.14 or cap["w"] * cap["l"] > 5625.0:
-        fail(f"cap_cmim unit {cap['w']} x {cap['l']} um is outside the kit's 1.14 um and 5625 um2 limits")
+
+    # each inverter is one PMOS over one NMOS sharing a straight gate
+    for pmos, nmos in STAGES:
+        for name in (pmos, nmos):
+            if sizes[name]["ng"] != 1 or sizes[name]["m"] != 1:
+                fail(f"{name} must be a single finger (ng=1, m=1) for the delay chain, "
+                     f"got ng={sizes[name]['ng']} m={sizes[name]['m']}")
+        if place.snap(sizes[pmos]["l"]) != place.snap(sizes[nmos]["l"]):
+            fail(f"{pmos} and {nmos} need equal lengths to share a gate, "
+                 f"got {sizes[pmos]['l']} and {sizes[nmos]['l']} um")
+        if place.snap(sizes[pmos]["l"]) / 2 - 0.07 < 0.15:
+            fail(f"{pmos} is {sizes[pmos]['l']} um long; the delay chain's gate contacts need at least 0.44 um")
+    for name in ("CT1", "CD1"):
+        cap = sizes[name]
+        if min(cap["w"], cap["l"]) < 1.14 or cap["w"] * cap["l"] > 5625.0:
+            fail(f"{name} unit {cap['w']} x {cap['l']} um is outside the kit's 1.14 um and 5625 um2 limits")
+    if sizes["CD1"]["m"] != 1:
+        fail(f"CD1 and CD2 must be single units (m=1) to fit beside the delay chain, got m={sizes['CD1']['m']}")
     return sizes
 
 
 class Device:
-    def __init__(self, name, size, source, drain, gate):
+    """One device of a half; a (left, right) gate pair names a dummy and its live twin."""
+
+    def __init__(self, name, size, source, drain, gate, average_ma=0.0):
         self.name = name
         self.kind = PCELLS[TOPOLOGY[name][0]]
         self.fingers = size["ng"] * size["m"]
@@ -133,7 +176,8 @@ class Device:
         self.length = place.snap(size["l"])
         self.pitch = 0.38 + self.length
         self.nets = {"S": source, "D": drain}
-        self.gate = gate
+        self.gates = (gate, gate) if isinstance(gate, str) else tuple(gate)
+        self.average_ma = average_ma
 
     def row_length(self, fingers):
         return fingers * self.pitch + 0.30
@@ -183,16 +227,25 @@ class Floorplan:
 
     def __init__(self, sizes):
         self.cap = sizes["CT1"]
+        self.load = sizes["CD1"]
         self.devices = {
-            "MP": Device("MP1", sizes["MP1"], "VDD", "LPD", "LPG"),
-            "MN": Device("MN1", sizes["MN1"], "TAIL", "LPD", "LPG"),
+            "MP": Device("MP1", sizes["MP1"], "VDD", "LPD", "LPG", AVERAGE_MA / 2),
+            "MN": Device("MN1", sizes["MN1"], "TAIL", "LPD", "LPG", AVERAGE_MA / 2),
             "MEN": Device("MEN", sizes["MEN"], "GND", "TAIL", "EN"),
+            "MK1": Device("MK1", sizes["MK1"], "KICK", "LPD", "EN"),
+            "MK2": Device("MK2", sizes["MK2"], "GND", "KICK", ("GND", "ENDB")),
         }
+        self.stages = [
+            (Device(pmos, sizes[pmos], "VDD", "OUT", "IN"), Device(nmos, sizes[nmos], "GND", "OUT", "IN"))
+            for pmos, nmos in STAGES
+        ]
         self.report = []
         self.plan_x()
         self.plan_rows()
         self.plan_y()
         self.plan_buses()
+        self.plan_chain()
+        self.plan_loads()
         self.plan_tank()
 
     def plan_x(self):
@@ -203,7 +256,9 @@ class Floorplan:
         self.stack_outer = self.stack_inner + STACK_WIDTH
         self.row_inner = self.stack_outer + ROW_GAP_X
         self.plate_inner = self.center_outer - 0.5
-        self.edge_for_caps = self.plate_inner + self.cap["w"] + 1.2 + 1.0
+
+        # Keep the drain line a TopMetal1 space clear of the MIM edge, because some unit sizes get a flush top plate.
+        self.edge_for_caps = self.plate_inner + 0.6 + self.cap["w"] + TM1_SPACE
         self.span = min(max(self.edge_for_caps - 0.5 - self.row_inner, MIN_SPAN), MAX_SPAN)
 
     def plan_rows(self):
@@ -225,9 +280,15 @@ class Floorplan:
                 row["fingers_by_half"] = [row["fingers"], row["fingers"]]
             row["length"] = row["device"].row_length(max(row["fingers_by_half"]))
 
+        # put the kick stack in one row under the enable switch, MK2 beside the axis and MK1 outside it
+        self.kick = [devices["MK2"], devices["MK1"]]
+        self.kick_lengths = [device.row_length(device.fingers) for device in self.kick]
+        kick_length = sum(self.kick_lengths) + KICK_GAP
+        self.report.append(f"kick stack in one row of {kick_length:.2f} um a half")
+
         # size the ring and the outer lines from the longest row
         self.pmos = [row for row in self.plan if row["device"].kind == "pmosHV"]
-        self.longest = max(row["length"] for row in self.plan)
+        self.longest = max([row["length"] for row in self.plan] + [kick_length])
         self.longest_p = max(row["length"] for row in self.pmos)
         self.edge_inner = max(self.edge_for_caps, self.row_inner + self.longest + 0.5)
         self.edge_outer = self.edge_inner + self.line_width
@@ -237,7 +298,15 @@ class Floorplan:
 
     def plan_y(self):
         self.ring_inner_low = RING_BOTTOM + RING_WIDTH
-        y = self.ring_inner_low + max(0.8, reach(self.plan[0]["bottom"]) + 0.3)
+        widths = [device.finger_width for device in self.kick]
+        self.kick_y0 = place.snap(self.ring_inner_low + max(0.8, reach("S") + 0.3))
+        self.kick_y1 = place.snap(self.kick_y0 + max(widths))
+        kick_mid = place.snap(self.kick_y0 + min(widths) / 2)
+        self.kick_low = (self.kick_y0, kick_mid - BUS_SPLIT)
+        self.kick_high = (kick_mid + BUS_SPLIT, self.kick_y1)
+        if self.plan[0]["device"].name != "MEN" or self.plan[0]["bottom"] != "S":
+            fail("the enable switch must be the first row with its gate bar at the bottom, to share it with MK1")
+        y = self.kick_y1 + reach("D") + reach("S") + ROW_SEPARATION
         for index, row in enumerate(self.plan):
             row["tap_below"] = False
             if index > 0:
@@ -277,7 +346,6 @@ class Floorplan:
             else:
                 buses.append({"net": net, "y0": low_range[0], "y1": low_range[1], "rows": [row]})
             buses.append({"net": nets[row["top"]], "y0": high_range[0], "y1": high_range[1], "rows": [row]})
-        buses[0]["y0"] = RING_BOTTOM
         self.buses = buses
 
         # tie TAIL buses that do not merge with Metal4 columns
@@ -300,9 +368,69 @@ class Floorplan:
         self.stripe_height = place.width_for(PEAK_MA, "TopMetal1")
         supply = [(bus["y0"], bus["y1"]) for bus in buses if bus["net"] == "VDD"]
         self.supply = self.stripes(supply + [(self.tap_low, self.tap_low + TAP_PAD)])
-        self.ground = self.stripes([(bus["y0"], bus["y1"]) for bus in buses if bus["net"] == "GND"])
+        ground = [(bus["y0"], bus["y1"]) for bus in buses if bus["net"] == "GND"]
+        self.ground = self.stripes(ground + [(RING_BOTTOM, self.kick_low[1])])
         if self.supply[0][0] - self.ground[-1][1] < TM1_SPACE:
             fail("the VDD and GND stripes overlap; the NMOS rows are too short for this floorplan")
+
+    def plan_chain(self):
+        """Inverters on the axis, NMOS under the lower well edge and PMOS beside the first PMOS row."""
+        self.chain_halves = [pmos.row_length(1) / 2 for pmos, _ in self.stages]
+        first, middle, last = self.chain_halves
+        self.chain_x = [-place.snap(first + CHAIN_GAP + middle), 0.0, place.snap(middle + CHAIN_GAP + last)]
+        self.chain_pmos_low = self.pmos[0]["y0"]
+        self.chain_pmos_top = self.chain_pmos_low + max(pmos.finger_width for pmos, _ in self.stages)
+        self.chain_gate_y = place.snap(self.chain_pmos_low - CHAIN_WELL_GAP / 2)
+        self.chain_nmos_top = place.snap(self.chain_pmos_low - CHAIN_WELL_GAP)
+        nmos_low = self.chain_nmos_top - max(nmos.finger_width for _, nmos in self.stages)
+        self.chain_rail = (place.snap(nmos_low - 0.3 - CHAIN_RAIL), place.snap(nmos_low - 0.3))
+
+        # take EN in over the NMOS, below the ENDB stack on the gate contact line
+        narrowest = min(nmos.finger_width for _, nmos in self.stages)
+        self.chain_in_y = place.snap(min(self.chain_nmos_top - narrowest / 2, self.chain_gate_y - 0.85))
+
+        # bridge the two halves' VDD buses over the first PMOS row, clear of its gate pads
+        row = self.pmos[0]
+        low, high = row["own"]["S"]
+        self.chain_supply = (low + 0.1, high) if row["bottom"] == "S" else (low, high - 0.1)
+
+        if self.chain_pmos_top + 0.6 > self.tap_low:
+            fail("the delay chain's PMOS reach the top n-tap; the PMOS rows are too short for it")
+        crossing = next(row["own"]["D"] for row in self.plan if row["device"].name == "MEN")
+        if self.chain_in_y - CHAIN_PAD - crossing[1] < 0.3:
+            fail("the delay chain reaches down to the TAIL crossing; the NMOS rows are too short for it")
+
+    def plan_loads(self):
+        """CD1 and CD2 mirrored beside the gate lines, between the top GND stripe and the first VDD stripe."""
+        load = self.load
+        ground_top = self.ground[-1][1]
+        self.load_y = place.snap(ground_top + TM1_SPACE)
+        self.load_x = -(self.center_outer + LOAD_CLEAR + load["w"])
+        if self.load_y + load["l"] + TM1_SPACE > self.supply[0][0]:
+            fail(f"CD1 is {load['l']} um long; only {self.supply[0][0] - ground_top - 2 * TM1_SPACE:.2f} um "
+                 f"of TopMetal1 is free between the GND and VDD stripes beside the delay chain")
+
+        # tie each bottom plate to the top GND stripe with a TopVia1 row above that stripe's stacks
+        self.tie = (place.snap(ground_top - 3 * 0.42), ground_top)
+        self.load_metal5 = (self.tie[0], self.load_y + load["l"] + 0.6)
+        for bus in self.buses:
+            if bus["y1"] <= self.load_metal5[0] - 0.3 or bus["y0"] >= self.load_metal5[1] + 0.3:
+                continue
+            if bus["net"] == "VDD" or (bus["net"] == "GND" and bus["y1"] > ground_top - 2 * 0.42):
+                fail(f"the {bus['net']} bus at y {bus['y0']:.2f} um meets the CD1 bottom plate or its GND tie")
+
+        # feed each top plate from a stack under the TopMetal1 band, clear of the gate lines
+        self.feed = (-(self.center_outer - 0.4), self.load_y, -FEED_INNER, self.load_y + FEED_HEIGHT)
+        self.pickup_y = [
+            place.snap(self.chain_nmos_top - nmos.finger_width + 0.3) for _, nmos in self.stages[:2]
+        ]
+        if max(self.pickup_y) + PICKUP_HALF + 0.21 > self.chain_in_y - CHAIN_PAD:
+            fail("the delay chain's NMOS are too narrow to pick up E1 and E2 below the EN feed")
+        if self.feed[3] + 0.21 > min(self.pickup_y) - PICKUP_HALF:
+            fail("the delay chain sits too low to feed CD1 and CD2 from below")
+        self.report.append(f"delay loads {load['w']} x {load['l']} um at x {self.load_x:.2f} to "
+                           f"{self.load_x + load['w']:.2f} um and mirrored, y {self.load_y:.2f} to "
+                           f"{self.load_y + load['l']:.2f} um")
 
     def stripes(self, intervals):
         grown = []
@@ -326,14 +454,20 @@ class Floorplan:
         self.cap_top = place.snap(self.cap_low + 1.2 + cap["m"] * cap["l"] + (cap["m"] - 1) * MIM_GAP)
 
     def draw(self, canvas):
-        self.cuts = {"VDD": {}, "GND": {}}
+        self.cuts = {"VDD": {}, "GND": {}, "kick": {}}
         left = self.draw_half(canvas, 0, "LP_P", True)
         right = self.draw_half(canvas.mirrored(), 1, "LP_N", False)
-        self.draw_common(canvas, left["EN"] + right["EN"], left["LPG"] + right["LPG"])
+        self.draw_common(canvas, left, right)
+        self.draw_chain(canvas)
+        pads = [pad for stubs in (left, right) for pad in itertools.chain(*stubs.values())]
+        self.draw_load(canvas, "CD1", pads)
+        self.draw_load(canvas.mirrored(), "CD2", pads)
         for net in ("VDD", "GND"):
             cuts = self.cuts[net]
             counts = ", ".join(f"{count} {cut}" for cut, count in sorted(cuts.items()))
             self.report.append(f"{net} stacks carry {place.capacity(cuts):.0f} mA average ({counts})")
+        counts = ", ".join(f"{count} {cut}" for cut, count in sorted(self.cuts["kick"].items()))
+        self.report.append(f"kick row GND stacks, apart from the above: {counts}")
         stripe_ma = self.stripe_height * place.CURRENT["TopMetal1"]
         self.report.append(f"VDD and GND stripes {self.stripe_height} um of TopMetal1, {stripe_ma:.0f} mA")
         self.report.append(f"drain lines {self.line_width} um of Metal4 and Metal5, "
@@ -345,10 +479,12 @@ class Floorplan:
 
     def draw_half(self, view, half, drain_net, upper):
         keepouts = [(-hi - 0.3, -lo + 0.3) for lo, hi in self.ties]
-        stubs = {"LPG": [], "EN": []}
+        stubs = {"LPG": [], "EN": [], "ENDB": [], "GND": []}
         totals = {}
         for row in self.plan:
             totals[row["device"].name] = totals.get(row["device"].name, 0) + row["fingers_by_half"][half]
+
+        outer = self.draw_kick(view, half, stubs)
 
         # place rows, strap them and bring each gate to its line
         for row in self.plan:
@@ -363,10 +499,13 @@ class Floorplan:
                 fail(f"{device.kind} PCell drew a {placed.length:.3f} um row where {length:.3f} um was planned")
             placed.strap(view, row["own"], min(0.44, placed.pitch - 0.3))
             gate_side = "bottom" if row["bottom"] == "S" else "top"
+            gate = device.gates[half]
             pad = placed.gate(view, gate_side, (-self.stack_outer, -self.stack_inner))
-            target = 0.0 if device.gate == "EN" else -self.center_inner
+            target = 0.0 if gate == "EN" else -self.center_inner
             view.rect("Metal4", -self.stack_inner - 0.01, pad[0], target, pad[1])
-            stubs[device.gate].append(pad)
+            stubs[gate].append(pad)
+            if row is self.plan[0]:
+                self.share_bar(view, placed, outer)
 
         # add n-taps between PMOS sources and pSD across PMOS drain gaps
         for lower, row in zip(self.plan, self.plan[1:]):
@@ -383,7 +522,7 @@ class Floorplan:
                 view.rect("pSD", x_outer - 0.18, lower["y1"], -self.row_inner + 0.18, row["y0"])
 
         # draw buses
-        lowest_drain = None
+        lowest_drain = self.kick_low[0]
         for bus in self.buses:
             members = [row for row in bus["rows"] if row["fingers_by_half"][half] > 0]
             if not members:
@@ -393,12 +532,15 @@ class Floorplan:
             x_inner = -self.row_inner
             y0, y1 = bus["y0"], bus["y1"]
             if bus["net"] == "LPD":
-                lowest_drain = y0 if lowest_drain is None else min(lowest_drain, y0)
+                lowest_drain = min(lowest_drain, y0)
                 current = sum(
-                    AVERAGE_MA / 2 * row["fingers_by_half"][half] / totals[row["device"].name] for row in members
+                    row["device"].average_ma * row["fingers_by_half"][half] / totals[row["device"].name]
+                    for row in members
                 )
                 layers = min(3, max(1, math.ceil(current / (place.CURRENT["Metal3"] * (y1 - y0)))))
                 metals = place.METALS[2:2 + layers]
+                if "Metal5" in metals and y0 < self.load_metal5[1] + 0.21 and y1 > self.load_metal5[0] - 0.21:
+                    fail(f"the drain bus at y {y0:.2f} um needs Metal5 where CD1 and CD2 have their bottom plates")
                 view.rect("Metal3", -self.edge_outer, y0, x_inner, y1)
                 view.vias("Metal3", -self.edge_outer, y0, -self.edge_inner, y1)
 
@@ -455,13 +597,86 @@ class Floorplan:
         view.label("TopMetal1", drain_net, -self.edge_outer, cap_top - 2.0, -self.edge_inner, cap_top)
         return stubs
 
-    def draw_common(self, canvas, enable_pads, gate_pads):
+    def draw_load(self, view, name, pads):
+        """One delay load: top plate fed from the stack under it, bottom plate tied down to the GND stripe."""
+        low, high = self.feed[1], self.feed[3]
+        for pad in pads:
+            if pad[0] < high + 0.21 and pad[1] > low - 0.21:
+                fail(f"a gate stub at y {pad[0]:.2f} um crosses the {name} feed stack")
+
+        load = self.load
+        unit = place.MimUnit(view, load["w"], load["l"], self.load_x, self.load_y)
+        if abs(unit.bottom[1] - (self.load_y - 0.6)) > 0.006 or abs(unit.bottom[3] - self.load_metal5[1]) > 0.006:
+            fail(f"cmim PCell drew the {name} bottom plate off the planned edges")
+
+        # run the feed from Metal2 up to the top plate
+        view.stack("Metal2", "TopMetal1", *self.feed)
+        view.rect("TopMetal1", unit.top[2] - 1.0, low, self.feed[2], high)
+
+        # extend the bottom plate down over the GND stripe
+        view.rect("Metal5", unit.bottom[0], self.tie[0], unit.bottom[2], unit.bottom[1] + 0.01)
+        view.vias("Metal5", unit.bottom[0], self.tie[0], unit.bottom[2], self.tie[1])
+
+    def draw_kick(self, view, half, stubs):
+        """Kick stack, or its dummy, in one row with KICK on top and GND and the drain below."""
+        inner = self.kick[0]
+        x = -self.row_inner
+        placed = []
+        for device, length in zip(self.kick, self.kick_lengths):
+            row = place.MosRow(view, device.kind, device.fingers, device.finger_width, device.length,
+                               x - length, self.kick_y0)
+            if abs(row.length - length) > 0.011 or abs(row.pitch - device.pitch) > 0.006:
+                fail(f"{device.kind} PCell drew a {row.length:.3f} um row where {length:.3f} um was planned")
+            placed.append(row)
+            x -= length + KICK_GAP
+        low, high = self.kick_low, self.kick_high
+        placed[0].strap(view, {"S": low, "D": high}, min(0.44, placed[0].pitch - 0.3))
+        placed[1].strap(view, {"D": low, "S": high}, min(0.44, placed[1].pitch - 0.3))
+
+        # gate MK2 from the stack column, with ENDB on Metal5 to the axis and a dummy gate bridged to the GND bus
+        gate = inner.gates[half]
+        pad = placed[0].gate(view, "bottom", (-self.stack_outer, -self.stack_inner),
+                             metal="Metal5" if gate == "ENDB" else "Metal4")
+        if gate == "ENDB":
+            view.rect("Metal5", -self.stack_inner - 0.01, pad[0], 0.0, pad[1])
+        else:
+            view.rect("Metal3", -self.row_inner - 0.01, pad[0], -self.stack_inner, pad[1])
+        stubs[gate].append(pad)
+
+        # draw the GND, drain and KICK buses
+        view.rect("Metal3", placed[0].x0, RING_BOTTOM, -self.row_inner, low[1])
+        self.add_cuts("kick", view.stacks("Metal3", "TopMetal1", placed[0].x0, RING_BOTTOM, -self.row_inner, low[1]))
+        view.rect("Metal3", -self.edge_outer, low[0], placed[1].x1, low[1])
+        view.vias("Metal3", -self.edge_outer, low[0], -self.edge_inner, low[1])
+        view.rect("Metal3", placed[1].x0, high[0], -self.row_inner, high[1])
+        return placed[1]
+
+    def share_bar(self, view, enable, kick):
+        """Run MK1's fingers up to the enable row's gate bar, which carries EN too, and extend the bar over them."""
+        center = enable.gate_center("bottom")
+        bar_low = center - place.MosRow.BAR_HEIGHT / 2
+        bar_high = center + place.MosRow.BAR_HEIGHT / 2
+        for left, right in kick.gates:
+            view.rect("GatPoly", left, kick.y1, right, bar_low + 0.01)
+        far = kick.gates[0][0]
+        end = enable.gates[0][0]
+        if far < end:
+            view.rect("GatPoly", far, bar_low, end + 0.01, bar_high)
+            view.rect("Metal1", far, center - 0.13, end + 0.01, center + 0.13)
+            view.contacts(far + 0.07, bar_low + 0.07, end - 0.3, bar_high - 0.07)
+
+    def draw_common(self, canvas, left, right):
+        enable_pads = left["EN"] + right["EN"] + right["ENDB"]
+        gate_pads = left["LPG"] + right["LPG"]
         if min(pad[0] for pad in gate_pads) - max(pad[1] for pad in enable_pads) < 0.3:
             fail("the enable and tank gate stubs collide")
 
-        # run the enable column down to the cell edge
-        canvas.rect("Metal4", -EN_HALF, 0.0, EN_HALF, max(pad[1] for pad in enable_pads))
+        # run the enable column from the cell edge up to the delay chain
+        canvas.rect("Metal4", -EN_HALF, 0.0, EN_HALF, self.chain_in_y + CHAIN_PAD)
         canvas.label("Metal4", "EN", -EN_HALF, 0.0, EN_HALF, 0.8)
+
+        # run ENDB back down over it to the kick stack
+        canvas.rect("Metal5", -EN_HALF, min(pad[0] for pad in right["ENDB"]), EN_HALF, self.chain_gate_y + CHAIN_PAD)
 
         # join TAIL across the axis over the drain half of an enable row
         crossing = next(row["own"]["D"] for row in self.plan if row["device"].name == "MEN")
@@ -487,14 +702,13 @@ class Floorplan:
         # draw the guard ring, tied to GND
         place.guard_ring(canvas, -self.ring_outer_x, RING_BOTTOM, self.ring_outer_x, self.ring_top, RING_WIDTH)
 
-        # add a substrate tap up the axis for NMOS rows out of the ring's reach
-        nmos_top = max(row["y1"] for row in self.plan if row["device"].kind == "nmosHV")
-        if nmos_top - self.ring_inner_low > SPINE_HEIGHT:
-            spine_top = min(nmos_top + 0.5, self.pmos[0]["y0"] - 0.62 - 0.7)
-            place.tap_strip(canvas, -0.25, self.ring_inner_low + 0.15, 0.25, spine_top, p_type=True)
-            for layer in ("Activ", "Metal1"):
-                canvas.rect(layer, -0.25, RING_BOTTOM, 0.25, self.ring_inner_low + 0.15)
-            self.report.append(f"substrate tap on the axis up to y {spine_top:.2f}")
+        # add a substrate tap up the axis for the inner NMOS ends and the delay chain's ground rail
+        spine_top = self.chain_rail[0] - 0.5
+        place.tap_strip(canvas, -0.25, self.ring_inner_low + 0.15, 0.25, spine_top, p_type=True)
+        for layer in ("Activ", "Metal1"):
+            canvas.rect(layer, -0.25, RING_BOTTOM, 0.25, self.ring_inner_low + 0.15)
+        canvas.rect("Metal1", -0.25, spine_top - 0.1, 0.25, self.chain_rail[1])
+        self.report.append(f"substrate tap on the axis up to y {spine_top:.2f}")
 
         # draw supply stripes, joined at both cell edges
         for net, intervals in (("VDD", self.supply), ("GND", self.ground)):
@@ -506,6 +720,85 @@ class Floorplan:
                     x_inner = x_edge - side * self.stripe_height
                     canvas.rect("TopMetal1", x_edge, intervals[0][0], x_inner, intervals[-1][1])
             canvas.label("TopMetal1", net, -self.half_width, intervals[0][0], -self.half_width + 2.0, intervals[0][1])
+
+    def draw_chain(self, canvas):
+        gate_y = self.chain_gate_y
+        rail_low, rail_high = self.chain_rail
+        supply_low, supply_high = self.chain_supply
+        supply_top = min(supply_high, supply_low + 2 * CHAIN_PAD)
+        previous_drain = None
+        sources = []
+        drains = []
+        for (pmos, nmos), center, half in zip(self.stages, self.chain_x, self.chain_halves):
+            placed = []
+            for device, y in ((pmos, self.chain_pmos_low), (nmos, self.chain_nmos_top - nmos.finger_width)):
+                row = place.MosRow(canvas, device.kind, 1, device.finger_width, device.length, center - half, y)
+                gate_center = sum(row.gates[0]) / 2
+                if abs(gate_center - center) > 0.006 or len(row.strips) != 2:
+                    fail(f"{device.kind} PCell put the {device.name} gate at x {gate_center:.3f} um, "
+                         f"not {center:.3f} um")
+                placed.append(row)
+            upper, lower = placed
+            source, drain = upper.strips
+            sources.append(source)
+            drains.append(drain)
+
+            # tie the NMOS source down to the ground rail and the PMOS source up to the VDD bridge
+            canvas.rect("Metal1", source - 0.08, rail_low, source + 0.08, lower.y0 + 0.1)
+            canvas.rect("Metal1", source - 0.08, upper.y0, source + 0.08, max(upper.y1, supply_top))
+            canvas.stack("Metal1", "Metal3", source - 0.15, supply_low, source + 0.15, supply_top)
+
+            # join drains and gates across the well edge
+            canvas.rect("Metal1", drain - 0.08, lower.y1 - 0.1, drain + 0.08, upper.y0 + 0.1)
+            canvas.rect("GatPoly", upper.gates[0][0], lower.y1, upper.gates[0][1], upper.y0)
+
+            # contact the gate and take the previous output to it
+            pad = min(CHAIN_PAD, pmos.length / 2 - 0.07)
+            canvas.rect("Metal1", center - pad, gate_y - CHAIN_PAD, center + pad, gate_y + CHAIN_PAD)
+            canvas.contacts(center - pad + 0.07, gate_y - CHAIN_PAD + 0.07,
+                            center + pad - 0.07, gate_y + CHAIN_PAD - 0.07)
+            if previous_drain is None:
+                first_pad = pad
+            else:
+                canvas.rect("Metal1", previous_drain, gate_y - 0.15, center - pad + 0.01, gate_y + 0.15)
+            previous_drain = drain
+
+        # run the ground rail and the VDD bridge
+        canvas.rect("Metal1", sources[0] - 0.08, rail_low, sources[-1] + 0.08, rail_high)
+        canvas.rect("Metal3", -self.row_inner - 0.01, supply_low, self.row_inner + 0.01, supply_high)
+
+        # bring EN from the axis column to the first gate
+        first = self.chain_x[0]
+        in_y = self.chain_in_y
+        canvas.stack("Metal2", "Metal4", -CHAIN_PAD, in_y - CHAIN_PAD, CHAIN_PAD, in_y + CHAIN_PAD)
+        canvas.rect("Metal2", first - 0.15, in_y - 0.15, 0.0, in_y + 0.15)
+        canvas.rect("Metal2", first - 0.15, in_y - 0.15, first + 0.15, gate_y)
+        canvas.rect("Metal2", first - first_pad, gate_y - CHAIN_PAD, first + first_pad, gate_y + CHAIN_PAD)
+        canvas.vias("Metal1", first - first_pad, gate_y - CHAIN_PAD, first + first_pad, gate_y + CHAIN_PAD)
+
+        # take ENDB from the last drain back to the axis along the gate contacts
+        # Grow the pad outwards only, because a short gate leaves just the Metal1 space between strip and gate contact.
+        canvas.rect("Metal1", drain - 0.08, gate_y - 0.2, drain + 0.22, gate_y + 0.2)
+        canvas.vias("Metal1", drain - 0.08, gate_y - 0.2, drain + 0.22, gate_y + 0.2)
+        canvas.rect("Metal2", 0.0, gate_y - 0.2, drain + 0.22, gate_y + 0.2)
+        canvas.stack("Metal2", "Metal5", -CHAIN_PAD, gate_y - CHAIN_PAD, CHAIN_PAD, gate_y + CHAIN_PAD)
+
+        # pick up E1 and E2 on the NMOS drains and drop them to the load feeds, mirrored about the axis
+        descent = drains[0]
+        if not self.feed[0] + 0.1 <= descent <= self.feed[2] - 0.1:
+            fail(f"E1 leaves the delay chain at x {descent:.2f} um, outside the CD1 feed stack")
+        for drain, pickup_y, x in zip(drains, self.pickup_y, (descent, -descent)):
+            low, high = pickup_y - PICKUP_HALF, pickup_y + PICKUP_HALF
+            canvas.rect("Metal1", drain - 0.13, low, drain + 0.13, high)
+            canvas.rect("Via1", drain - 0.095, pickup_y - 0.095, drain + 0.095, pickup_y + 0.095)
+            canvas.rect("Metal2", min(drain, x) - 0.15, low, max(drain, x) + 0.15, high)
+            canvas.rect("Metal2", x - 0.1, self.feed[1], x + 0.1, high)
+
+        left = self.chain_x[0] - self.chain_halves[0]
+        right = self.chain_x[-1] + self.chain_halves[-1]
+        self.report.append(f"delay chain of {len(self.stages)} inverters at x {left:.2f} to {right:.2f}, "
+                           f"y {self.chain_nmos_top - max(n.finger_width for _, n in self.stages):.2f} "
+                           f"to {self.chain_pmos_top:.2f}")
 
 
 def main():

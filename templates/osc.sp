@@ -9,9 +9,6 @@ RLOAD ls_p ls_n @RLOAD@
 CLOAD ls_p ls_n @CLOAD@
 RREF ls_n 0 1meg
 
-* start the differential swing, which the balanced pair can't do alone
-IKICK lp_n lp_p PULSE(0 @IKICK@ @TKICK@ 0.2n 0.2n 2n 1)
-
 .control
 op
 let en_low_current_ua = -i(vdd)*1e6
@@ -34,6 +31,11 @@ let idd_ma = pvdd/mean(v(vdd))*1e3
 let efficiency_pct = 100*pload/pvdd
 let ptx_mw = ptx*1e3
 let iprimary_ma = iprimary*1e3
+let vswing = abs(vdiff)
+meas tran vpeak max vswing from=tfirst to=tlast
+let vgrown = 0.8*vpeak
+meas tran tgrown when vswing=$&vgrown rise=1
+let start_ns = (tgrown - @TENHALF@)*1e9
 let hv_max_v = 0
 @HVMAX@
 let points = length(time)
@@ -43,6 +45,7 @@ print pload_mw
 print efficiency_pct
 print ptx_mw
 print iprimary_ma
+print start_ns
 print hv_max_v
 print points
 .endc

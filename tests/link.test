@@ -6,6 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require cunlink
 
+source [file join $root tests helpers.tcl]
 set scratch [makeDirectory link_scratch]
 set thesis {lp 6e-9 ls 52e-9 k 0.9 rp 2.0 rs 8.0 cp 0.0}
 set defaults {design supply_tile kit ihp-sg13g2 vdd 3.3 vout 1.5 load {min 0.0 max 5e-3}
@@ -143,9 +144,8 @@ test link-zparam-wrong-model {a model file unlike the simulated one misses the r
 
 # Whole command
 test link-check-model-command {check-model prints points, figures and misses and writes its report} -body {
-    set build [file join $scratch build]
     set spec [file join $root specs supply_tile.tcl]
-    exec [file join $root bin cunlink] size $spec --build $build
+    set build [sized_build $root $scratch]
     set output [exec [file join $root bin cunlink] check-model $spec --build $build]
     puts "    [lindex [split $output \n] 0]"
     list [regexp {125 grid points, \d+ compared figures, \d+ misses} $output] \

@@ -6,6 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require cunlink
 
+source [file join $root tests helpers.tcl]
 set scratch [makeDirectory osc_scratch]
 set defaults {design supply_tile kit ihp-sg13g2 vdd 3.3 vout 1.5 load {min 0.0 max 5e-3}
     corners {tt} transformer {lp 8e-9 ls 8e-9 k 0.75 rp 2.2 rs 2.2 cp 1e-12}}
@@ -44,8 +45,7 @@ test osc-fingers-even {widths round up to an even finger count} -body {
 
 # Tool estimate against the osc bench at tt
 test osc-estimate-against-bench {the sizing estimate of f_osc is within 10% of the osc bench at tt} -body {
-    set build [file join $scratch build]
-    exec [file join $root bin cunlink] size [file join $root specs supply_tile.tcl] --build $build
+    set build [sized_build $root $scratch]
     set design [file join $build supply_tile]
     set handle [open [file join $design sizing.tcl]]
     set sizing [read $handle]

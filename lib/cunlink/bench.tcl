@@ -24,7 +24,7 @@ proc cunlink::bench::difference {a b} {
 }
 
 # Write control lines that hold the largest hv MOS terminal voltage
-proc cunlink::bench::hv_lines {devices portmap instance} {
+proc cunlink::bench::hv_lines {devices portmap instance {mask ""}} {
     set pairs {}
     foreach device $devices {
         lassign $device name model d g s b
@@ -49,7 +49,11 @@ proc cunlink::bench::hv_lines {devices portmap instance} {
     set lines {}
     foreach pair $pairs {
         lassign $pair a c
-        lappend lines "let terminal = vecmax(abs([difference $a $c]))"
+        if {$mask eq ""} {
+            lappend lines "let terminal = vecmax(abs([difference $a $c]))"
+        } else {
+            lappend lines "let terminal = vecmax(abs([difference $a $c])*$mask)"
+        }
         lappend lines "if terminal > hv_max_v"
         lappend lines "  let hv_max_v = terminal"
         lappend lines "end"
@@ -63,9 +67,8 @@ proc cunlink::bench::osc {spec cell} {
     set portmap [dict create VDD vdd GND 0 EN en LP_P lp_p LP_N lp_n]
     return [cunlink::template osc.sp [dict create \
         TRANSFORMER [string trimright [cunlink::transformer::subckt $spec]] \
-        TEN 1n TENRISE 1.2n \
+        TEN 1n TENRISE 1.2n TENHALF 1.1e-9 \
         RLOAD $cunlink::osc::rload CLOAD $cunlink::osc::cload \
-        IKICK 2m TKICK 2n \
         TSTEP 50p TSTOP 190n TMEASURE 100n \
         PERIODS $periods LASTRISE [expr {$periods + 1}] \
         HVMAX [hv_lines [cunlink::netlist::hv_devices $cell] $portmap xdut]]]

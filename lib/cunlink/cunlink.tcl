@@ -5,7 +5,7 @@ namespace eval cunlink {
     variable root [file dirname [file dirname $libdir]]
 }
 
-foreach part {spec complex transformer ngspice osc netlist bench analysis check report} {
+foreach part {spec complex transformer ngspice osc rect netlist bench link analysis check report study} {
     source [file join $cunlink::libdir $part.tcl]
 }
 
@@ -17,7 +17,7 @@ proc cunlink::fail {message} {
 }
 
 proc cunlink::usage {} {
-    return "usage: cunlink analyze|check-model|size|layout SPEC \[--build DIR\] \[--report FILE\]"
+    return "usage: cunlink analyze|check-model|size|layout|study SPEC \[--build DIR\] \[--report FILE\]"
 }
 
 proc cunlink::main {args} {
@@ -37,7 +37,7 @@ proc cunlink::main {args} {
         dict set options $key $value
     }
     dict set options spec $specfile
-    set known {analyze check-model size layout}
+    set known {analyze check-model size layout study}
     if {$command ni $known} {
         puts stderr "cunlink: unknown command '$command' (known: [join $known {, }])"
         return 2
@@ -98,16 +98,28 @@ proc cunlink::sizing_note {spec cells} {
 }
 
 proc cunlink::cmd_size {spec build options} {
-    set runs [file join $build runs size]
-    set osc [osc::size $spec [file join $runs devices]]
+    set design [link::codesign $spec $build]
+    set osc [dict get $design osc]
+    set rect [dict get $design rect]
+    set reservoir [dict get $design reservoir]
+    dict set rect notes [concat [dict get $design notes] [dict get $rect notes]]
+    set cells [list $osc $rect $reservoir]
     set files [dict create \
-        netlists/power_osc.spice [netlist::subckt $osc] \
-        netlists/power_osc.hv [join [netlist::hv_devices $osc] \n]\n \
         netlists/transformer.spice [transformer::subckt $spec] \
-        sizes/power_osc.json [netlist::sizes_json $osc] \
         benches/osc.sp [bench::osc $spec $osc] \
-        sizing.md [sizing_note $spec [list $osc]] \
-        sizing.tcl "power_osc {fosc_estimate [format %.6g [dict get $osc fosc_estimate]] ctank [format %.6g [dict get $osc ctank]] cdev [format %.6g [dict get $osc cdev]]}\n"]
+        benches/link.sp [link::bench $spec $osc $rect [dict get $design voc] [dict get $design rout]] \
+        benches/idle.sp [link::idle_bench $spec $osc $rect] \
+        benches/burst.sp [link::burst_bench $spec $osc $rect] \
+        sizing.md [sizing_note $spec $cells]]
+    foreach cell $cells {
+        set name [dict get $cell cell]
+        dict set files netlists/$name.spice [netlist::subckt $cell]
+        dict set files netlists/$name.hv [join [netlist::hv_devices $cell] \n]\n
+        dict set files sizes/$name.json [netlist::sizes_json $cell]
+    }
+
+    # Write the summary last, because make takes it as the mark of a whole sizing
+    dict set files sizing.tcl "power_osc {fosc_estimate [format %.6g [dict get $osc fosc_estimate]] ctank [format %.6g [dict get $osc ctank]] cdev [format %.6g [dict get $osc cdev]]}\n"
     dict for {name text} $files {
         write_file [file join $build $name] $text
         puts "cunlink: wrote [file join $build $name]"
@@ -116,25 +128,28 @@ proc cunlink::cmd_size {spec build options} {
 
 proc cunlink::cmd_layout {spec build options} {
     variable root
-    set sizes [file join $build sizes power_osc.json]
-    if {![file readable $sizes]} {
-        fail "$sizes is missing, so run cunlink size first"
-    }
     if {[auto_execok klayout] eq ""} {
         fail "klayout is not on PATH"
     }
     if {![info exists ::env(PDK_ROOT)]} {
         fail "PDK_ROOT is not set"
     }
-    set gds [file join $build gds power_osc.gds]
-    file mkdir [file dirname $gds]
     set ::env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
-    set script [file join $root layout power_osc.py]
-    if {[catch {exec klayout -zz -r $script -rd sizes=$sizes -rd gds=$gds 2>@1} output]} {
-        fail "layout of power_osc failed: [lindex [split [string trim $output] \n] end]"
+    foreach cell {power_osc rectifier reservoir} {
+        set sizes [file join $build sizes $cell.json]
+        if {![file readable $sizes]} {
+            fail "$sizes is missing, so run cunlink size first"
+        }
+        set gds [file join $build gds $cell.gds]
+        file mkdir [file dirname $gds]
+        file delete $gds
+        set script [file join $root layout $cell.py]
+        if {[catch {exec klayout -zz -r $script -rd sizes=$sizes -rd gds=$gds 2>@1} output]} {
+            fail "layout of $cell failed: [lindex [split [string trim $output] \n] end]"
+        }
+        if {![file exists $gds]} {
+            fail "klayout wrote no $gds"
+        }
+        puts "cunlink: wrote $gds"
     }
-    if {![file exists $gds]} {
-        fail "klayout wrote no $gds"
-    }
-    puts "cunlink: wrote $gds"
 }

@@ -27,6 +27,11 @@ proc cunlink::netlist::subckt {cell} {
                     [dict get $device name] [dict get $nets plus] [dict get $nets minus] \
                     [um [dict get $device w]] [um [dict get $device l]] [dict get $device m]]
             }
+            rppd {
+                lappend lines [format "X%s %s %s %s rppd w=%s l=%s m=%d b=%d" \
+                    [dict get $device name] [dict get $nets plus] [dict get $nets minus] [dict get $nets bulk] \
+                    [um [dict get $device w]] [um [dict get $device l]] [dict get $device m] [dict get $device b]]
+            }
             default {
                 return -code error -errorcode {CUNLINK NETLIST} "no netlist form for model '$model' of [dict get $device name]"
             }
@@ -67,8 +72,10 @@ proc cunlink::netlist::sizes_json {cell} {
         foreach key {w l} {
             lappend fields "\"$key\": [format %.6g [dict get $device $key]]"
         }
-        if {[dict exists $device ng]} {
-            lappend fields "\"ng\": [dict get $device ng]"
+        foreach key {ng b} {
+            if {[dict exists $device $key]} {
+                lappend fields "\"$key\": [dict get $device $key]"
+            }
         }
         lappend fields "\"m\": [dict get $device m]"
         set nets {}

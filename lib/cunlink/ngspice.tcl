@@ -37,12 +37,8 @@ proc cunlink::ngspice::models {corner} {
         ".temp $temp"] \n]
 }
 
-# Run a deck in its own folder and return what ngspice printed
-proc cunlink::ngspice::run {deck folder} {
-    variable program
-    if {[auto_execok $program] eq ""} {
-        return -code error -errorcode {CUNLINK NGSPICE} "ngspice is not on PATH"
-    }
+# Write a deck and its init file into a folder
+proc cunlink::ngspice::prepare {deck folder} {
     file mkdir $folder
     set osdi [file join [kit_folder] osdi]
     set init [open [file join $folder .spiceinit] w]
@@ -52,25 +48,26 @@ proc cunlink::ngspice::run {deck folder} {
     puts $init "set num_threads=1"
     puts $init "set numdgt=12"
     close $init
-    set path [file join $folder deck.sp]
-    set out [open $path w]
+    set out [open [file join $folder deck.sp] w]
     puts -nonewline $out $deck
     close $out
-    set here [pwd]
-    cd $folder
-    # Keep stderr apart, because its notes can split a line of stdout
-    try {
-        set status [catch {exec $program -b deck.sp 2> ngspice.err} output]
-    } finally {
-        cd $here
+}
+
+# Read back a finished run and return its output
+proc cunlink::ngspice::finish {folder} {
+    set path [file join $folder deck.sp]
+    set texts {}
+    foreach name {ngspice.log ngspice.err status} {
+        set file [file join $folder $name]
+        if {![file exists $file]} {
+            return -code error -errorcode {CUNLINK NGSPICE} "ngspice left no $name in $folder"
+        }
+        set handle [open $file]
+        lappend texts [read $handle]
+        close $handle
     }
-    set handle [open [file join $folder ngspice.err]]
-    set messages [read $handle]
-    close $handle
-    set log [open [file join $folder ngspice.log] w]
-    puts $log $output
-    close $log
-    if {$status} {
+    lassign $texts output messages status
+    if {[string trim $status] ne "0"} {
         return -code error -errorcode {CUNLINK NGSPICE} "ngspice failed on $path: [first_error $messages\n$output]"
     }
     set problem [first_error $messages\n$output]
@@ -78,6 +75,28 @@ proc cunlink::ngspice::run {deck folder} {
         return -code error -errorcode {CUNLINK NGSPICE} "ngspice reported an error on $path: $problem"
     }
     return $output
+}
+
+# Run a deck in its own folder and return what ngspice printed
+proc cunlink::ngspice::run {deck folder} {
+    variable program
+    if {[auto_execok $program] eq ""} {
+        return -code error -errorcode {CUNLINK NGSPICE} "ngspice is not on PATH"
+    }
+    prepare $deck $folder
+
+    # Keep stderr apart, because its notes can split a line of stdout
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec $program -b deck.sp > ngspice.log 2> ngspice.err} message]
+    } finally {
+        cd $here
+    }
+    set handle [open [file join $folder status] w]
+    puts $handle [expr {$status ? 1 : 0}]
+    close $handle
+    return [finish $folder]
 }
 
 # Return the first error line of an ngspice log
@@ -112,4 +131,37 @@ proc cunlink::ngspice::figures {output names} {
         }
     }
     return $found
+}
+
+# Run several decks at once, each in its own folder, and return their outputs
+proc cunlink::ngspice::run_many {jobs width} {
+    variable program
+    if {[auto_execok $program] eq ""} {
+        return -code error -errorcode {CUNLINK NGSPICE} "ngspice is not on PATH"
+    }
+    set pending $jobs
+    set running {}
+    set outputs [dict create]
+    while {[llength $pending] || [llength $running]} {
+        while {[llength $running] < $width && [llength $pending]} {
+            set pending [lassign $pending job]
+            lassign $job name deck folder
+            prepare $deck $folder
+            file delete [file join $folder status]
+            exec sh -c "cd '$folder' && $program -b deck.sp > ngspice.log 2> ngspice.err; echo \$? > status" &
+            lappend running $job
+        }
+        after 200
+        set still {}
+        foreach job $running {
+            lassign $job name deck folder
+            if {[file exists [file join $folder status]]} {
+                dict set outputs $name [finish $folder]
+            } else {
+                lappend still $job
+            }
+        }
+        set running $still
+    }
+    return $outputs
 }

@@ -13,6 +13,12 @@ namespace eval cunlink::osc {
     variable ratio_footer 2.0
     variable switch_share 0.2
 
+    # start pulse
+    variable kick_width 120.0
+    variable delay_width_n 2.0
+    variable delay_width_p 4.0
+    variable delay_plate 8.0
+
     # cap_cmim, typical kit values
     variable cmim_area 1.5e-15
     variable cmim_perimeter 40e-18
@@ -50,9 +56,10 @@ proc cunlink::osc::unit_devices {spec folder} {
 }
 
 # Return the differential capacitance of the devices across the tank
-proc cunlink::osc::device_capacitance {unit wn wp} {
+proc cunlink::osc::device_capacitance {unit wn wp {wk 0.0}} {
     set side [expr {$wn*([dict get $unit n_cgg] + [dict get $unit n_cjd]) \
-        + $wp*([dict get $unit p_cgg] + [dict get $unit p_cjd])}]
+        + $wp*([dict get $unit p_cgg] + [dict get $unit p_cjd]) \
+        + $wk*([dict get $unit n_cjd] + [dict get $unit n_cgdol])}]
     set across [expr {$wn*[dict get $unit n_cgdol] + $wp*[dict get $unit p_cgdol]}]
     return [expr {0.5*$side + $across}]
 }
@@ -90,7 +97,7 @@ proc cunlink::osc::fingers {width} {
 }
 
 # Size the power oscillator
-proc cunlink::osc::size {spec folder} {
+proc cunlink::osc::size {spec unit {scale 1.0} {ctank ""}} {
     variable rload
     variable cload
     variable target_fosc
@@ -101,7 +108,6 @@ proc cunlink::osc::size {spec folder} {
     variable ratio_footer
     variable switch_share
     set notes {}
-    set unit [unit_devices $spec $folder]
     lappend notes [list "hv NMOS on-resistance" [format "%.0f ohm um" [dict get $unit n_ron]] \
         "Vgs = VDD, Vds = 0.1 V, tt, from the unit-device deck"]
     lappend notes [list "hv PMOS on-resistance" [format "%.0f ohm um" [dict get $unit p_ron]] \
@@ -117,7 +123,7 @@ proc cunlink::osc::size {spec folder} {
     # switch widths from the series on-resistance
     set per_wn [expr {[dict get $unit n_ron] + [dict get $unit p_ron]/$ratio_p + [dict get $unit n_ron]/$ratio_footer}]
     set wn_need [expr {$per_wn/($switch_share*$rtank)}]
-    set ng_n [fingers $wn_need]
+    set ng_n [fingers [expr {$scale*$wn_need}]]
     set wn [expr {$ng_n*$finger}]
     set ng_p [fingers [expr {$ratio_p*$wn}]]
     set wp [expr {$ng_p*$finger}]
@@ -125,24 +131,46 @@ proc cunlink::osc::size {spec folder} {
     set wf [expr {$ng_f*$finger}]
     set rswitch [expr {[dict get $unit n_ron]/$wn + [dict get $unit p_ron]/$wp + [dict get $unit n_ron]/$wf}]
     lappend notes [list "Pair NMOS W" [format "%.0f um (%d x %.0f um)" $wn $ng_n $finger] \
-        [format "PMOS, NMOS and footer in series hold %.1f ohm, at most %.0f%% of the tank resistance" $rswitch [expr {100*$switch_share}]]]
+        [format "PMOS, NMOS and footer in series hold %.1f ohm, %.0f%% of the tank resistance times the co-design scale %.2f" $rswitch [expr {100*$switch_share}] $scale]]
     lappend notes [list "Pair PMOS W" [format "%.0f um (%d x %.0f um)" $wp $ng_p $finger] \
         "$ratio_p times the NMOS; equal on-resistance would need [format %.1f [expr {[dict get $unit p_ron]/[dict get $unit n_ron]}]] times and adds PMOS capacitance for little gain"]
     lappend notes [list "Footer NMOS W" [format "%.0f um (%d x %.0f um)" $wf $ng_f $finger] \
         "$ratio_footer times the pair NMOS, so the enable switch adds half the pair NMOS resistance"]
     lappend notes [list "Lengths" "NMOS $length_n um, PMOS $length_p um" "kit minimum for the hv devices, least capacitance"]
 
+    # start pulse from a delayed, inverted EN
+    variable kick_width
+    variable delay_width_n
+    variable delay_width_p
+    variable delay_plate
+    set ng_k [fingers $kick_width]
+    set wk [expr {$ng_k*$finger}]
+    lappend notes [list "Start pulse stack" [format "2 x %.0f um (%d x %.0f um)" $wk $ng_k $finger] \
+        "pulls LP_N low while EN is high and its delayed inverse ENDB is still high, so the balanced pair starts within a few ns instead of waiting for noise; a dummy stack on LP_P, whose lower gate is grounded, matches the loading while EN is high"]
+    set cdelay [cmim_capacitance $delay_plate $delay_plate]
+    lappend notes [list "Pulse delay chain" [format "3 inverters, NMOS %.0f um, PMOS %.0f um, %.0f fF on E1 and E2" $delay_width_n $delay_width_p [expr {$cdelay*1e15}]] \
+        "the plates set the pulse near a nanosecond and swamp the Miller kick of a fast EN edge, which drove long-channel inverters 0.3 V past the rails"]
+
     # tank capacitor from the resonance
-    set cdev [device_capacitance $unit $wn $wp]
-    set cneed [expr {$cfirst - $cdev}]
+    set cdev [device_capacitance $unit $wn $wp $wk]
+    if {$ctank eq ""} {
+        set cneed [expr {$cfirst - $cdev}]
+        set reason [format "%.2f pF across the primary, C_P and devices included, resonate the loaded transformer at %.0f MHz" [expr {($cfirst + [dict get $spec transformer cp])*1e12}] [expr {$target_fosc/1e6}]]
+    } else {
+        set cneed $ctank
+        set reason [format "set by the link bench at tt so that f_osc lies at %.0f MHz with the rectifier as load" [expr {$target_fosc/1e6}]]
+    }
+    if {$cneed <= 0.0} {
+        return -code error -errorcode {CUNLINK SIZE} "the devices alone hold more capacitance than the tank may have at [expr {$target_fosc/1e6}] MHz"
+    }
     lassign [tank_plates $cneed] count side
     set ctank [expr {2*$count*[cmim_capacitance $side $side]}]
     set estimate [cunlink::transformer::resonance $spec [expr {$ctank + $cdev}] $rload $cload]
     lappend notes [list "Device capacitance" [format "%.2f pF" [expr {$cdev*1e12}]] \
-        "half the node capacitance of both pairs plus their gate-drain overlaps, at mid rail"]
-    lappend notes [list "Tank capacitor" [format "%.2f pF (2 x %d plates of %.2f um)" [expr {$ctank*1e12}] $count $side] \
-        [format "%.2f pF across the primary, C_P and devices included, resonate the loaded transformer at %.0f MHz" [expr {($cfirst + [dict get $spec transformer cp])*1e12}] [expr {$target_fosc/1e6}]]]
-    lappend notes [list "Estimated f_osc" [format "%.1f MHz" [expr {$estimate/1e6}]] "resonance with the drawn plates, checked against the osc bench"]
+        "half the node capacitance of both pairs and the start-pulse drains, plus their gate-drain overlaps, at mid rail"]
+    lappend notes [list "Tank capacitor" [format "%.2f pF (2 x %d plates of %.2f um)" [expr {$ctank*1e12}] $count $side] $reason]
+    lappend notes [list "Estimated f_osc in the osc bench" [format "%.1f MHz" [expr {$estimate/1e6}]] \
+        "resonance of the drawn plates with the bench's $rload ohm and [expr {$cload*1e12}] pF, checked against the osc bench"]
 
     set devices [list \
         [device MN1 sg13_hv_nmos $wn $length_n $ng_n LP_P LP_N TAIL GND] \
@@ -151,9 +179,21 @@ proc cunlink::osc::size {spec folder} {
         [device MP2 sg13_hv_pmos $wp $length_p $ng_p LP_N LP_P VDD VDD] \
         [device MEN sg13_hv_nmos $wf $length_n $ng_f TAIL EN GND GND] \
         [dict create name CT1 model cap_cmim w $side l $side m $count nets [dict create plus LP_P minus LP_N]] \
-        [dict create name CT2 model cap_cmim w $side l $side m $count nets [dict create plus LP_N minus LP_P]]]
+        [dict create name CT2 model cap_cmim w $side l $side m $count nets [dict create plus LP_N minus LP_P]] \
+        [device MK1 sg13_hv_nmos $wk $length_n $ng_k LP_N EN KICK GND] \
+        [device MK2 sg13_hv_nmos $wk $length_n $ng_k KICK ENDB GND GND] \
+        [device MKD1 sg13_hv_nmos $wk $length_n $ng_k LP_P EN KICKD GND] \
+        [device MKD2 sg13_hv_nmos $wk $length_n $ng_k KICKD GND GND GND] \
+        [device MI1P sg13_hv_pmos $delay_width_p $length_n 1 E1 EN VDD VDD] \
+        [device MI1N sg13_hv_nmos $delay_width_n $length_n 1 E1 EN GND GND] \
+        [device MI2P sg13_hv_pmos $delay_width_p $length_n 1 E2 E1 VDD VDD] \
+        [device MI2N sg13_hv_nmos $delay_width_n $length_n 1 E2 E1 GND GND] \
+        [device MI3P sg13_hv_pmos $delay_width_p $length_n 1 ENDB E2 VDD VDD] \
+        [device MI3N sg13_hv_nmos $delay_width_n $length_n 1 ENDB E2 GND GND] \
+        [dict create name CD1 model cap_cmim w $delay_plate l $delay_plate m 1 nets [dict create plus E1 minus GND]] \
+        [dict create name CD2 model cap_cmim w $delay_plate l $delay_plate m 1 nets [dict create plus E2 minus GND]]]
     return [dict create cell power_osc pins {VDD GND EN LP_P LP_N} devices $devices notes $notes \
-        fosc_estimate $estimate ctank $ctank cdev $cdev rtank $rtank unit $unit]
+        fosc_estimate $estimate ctank $ctank cdev $cdev rtank $rtank unit $unit wn $wn wp $wp]
 }
 
 proc cunlink::osc::device {name model w l ng d g s b} {

@@ -1,0 +1,178 @@
+# Link benches and co-design
+
+namespace eval cunlink::link {
+    variable periods 16
+    variable corners_slow {ss_cold ss_hot}
+    variable vrect_floor 1.9
+    variable vh 2.75
+    variable vl 2.15
+    variable threshold_spread 0.05
+    variable scale_step 0.25
+    variable scale_limit 3.0
+    variable voc_guess 2.9
+    variable rout_guess 170.0
+    variable tune_limit 3
+    variable tune_tolerance 0.02
+}
+
+# Return hv lines for the oscillator and rectifier of a link
+proc cunlink::link::hv_lines {osc rect {mask ""}} {
+    set lines [cunlink::bench::hv_lines [cunlink::netlist::hv_devices $osc] \
+        [dict create VDD vdd GND 0 EN en LP_P lp_p LP_N lp_n] xosc $mask]
+    append lines \n [cunlink::bench::hv_lines [cunlink::netlist::hv_devices $rect] \
+        [dict create LS_P ls_p LS_N ls_n VRECT vrect GND 0 STOP stop] xrect $mask]
+    return $lines
+}
+
+# Write the link bench
+proc cunlink::link::bench {spec osc rect {voc ""} {rout ""}} {
+    variable periods
+    variable voc_guess
+    variable rout_guess
+    if {$voc eq ""} {
+        set voc $voc_guess
+        set rout $rout_guess
+    }
+    return [cunlink::template link.sp [dict create \
+        TRANSFORMER [string trimright [cunlink::transformer::subckt $spec]] \
+        TEN 1n TENRISE 1.2n VOC [format %.4g $voc] ROUT [format %.4g $rout] \
+        TSTEP 50p TSTOP 300n TMEASURE 240n PERIODS $periods LASTRISE [expr {$periods + 1}] \
+        MIDRISE [expr {$periods/2 + 1}] \
+        HVMAX [hv_lines $osc $rect steady]]]
+}
+
+# Write the idle bench
+proc cunlink::link::idle_bench {spec osc rect} {
+    variable vh
+    variable vl
+    return [cunlink::template idle.sp [dict create \
+        TRANSFORMER [string trimright [cunlink::transformer::subckt $spec]] \
+        TEN 1n TENRISE 1.2n TSTOP_EN 100n TSTOP_EN_FALL 100.2n VHIGH $vh VLOW $vl TRAMP 60n \
+        TSTEP 50p TSTOP 600n TRUN 50n TIDLE 500n \
+        HVMAX [hv_lines $osc $rect]]]
+}
+
+# Write the burst bench
+proc cunlink::link::burst_bench {spec osc rect} {
+    variable vh
+    variable vl
+    return [cunlink::template burst.sp [dict create \
+        TRANSFORMER [string trimright [cunlink::transformer::subckt $spec]] \
+        VMID [format %.4g [expr {($vh + $vl)/2.0}]] VHALF [format %.4g [expr {($vh - $vl)/2.0}]] VLOW $vl \
+        RDELAY 1k CDELAY 1p TSTEP 50p TSTOP 1u TSETTLE 300n \
+        HVMAX [hv_lines $osc $rect]]]
+}
+
+# Run a link deck alone at a corner with parameters
+proc cunlink::link::run {spec deck corner cells params folder names} {
+    set head {}
+    dict for {name value} $params {
+        lappend head ".param $name=$value"
+    }
+    set lines [split $deck \n]
+    set deck [join [concat [lrange $lines 0 0] $head [lrange $lines 1 end]] \n]
+    set text [cunlink::bench::standalone $deck $corner [dict get $spec vdd] $cells]
+    return [cunlink::ngspice::figures [cunlink::ngspice::run $text $folder] $names]
+}
+
+# Write the netlists of a link candidate and return their paths
+proc cunlink::link::write_cells {folder cells} {
+    set paths {}
+    foreach cell $cells {
+        set path [file join $folder [dict get $cell cell].spice]
+        cunlink::write_file $path [cunlink::netlist::subckt $cell]
+        lappend paths $path
+    }
+    return $paths
+}
+
+# Co-design the oscillator, rectifier and tank over the corners
+proc cunlink::link::codesign {spec build} {
+    variable corners_slow
+    variable vrect_floor
+    variable vh
+    variable threshold_spread
+    variable scale_step
+    variable scale_limit
+    variable tune_limit
+    variable tune_tolerance
+    set runs [file join $build runs codesign]
+    set target $cunlink::osc::target_fosc
+    set unit [cunlink::osc::unit_devices $spec [file join $runs devices]]
+
+    # rectifier multiplicity from its on-resistance at full load
+    set rrect [cunlink::rect::input_resistance $spec]
+    set per_unit [expr {[dict get $unit n_ron]/$cunlink::rect::unit_n + [dict get $unit p_ron]/$cunlink::rect::unit_p}]
+    set multiplicity [expr {int(ceil($per_unit/($cunlink::rect::switch_share*$rrect)))}]
+    if {$multiplicity % 2} {
+        incr multiplicity
+    }
+    set rect [cunlink::rect::size $spec $unit $multiplicity $target]
+    set reservoir [cunlink::rect::reservoir $spec]
+
+    set history {}
+    set scale 1.0
+    set step 0
+    while 1 {
+        incr step
+        set folder [file join $runs step$step]
+        set osc [cunlink::osc::size $spec $unit $scale]
+
+        # pull the tank onto the target at tt with the rectifier as load
+        set names {vrect_v vrect_min_v vrect_max_v fosc_mhz efficiency_pct hv_max_v}
+        set ctank ""
+        for {set tune 1} {$tune <= $tune_limit} {incr tune} {
+            set osc [cunlink::osc::size $spec $unit $scale $ctank]
+            set paths [write_cells $folder [list $osc $rect $reservoir]]
+            set deck [bench $spec $osc $rect]
+            set typical [run $spec $deck tt $paths {iload 5m} [file join $folder tt$tune] $names]
+            set fnow [expr {[dict get $typical fosc_mhz]*1e6}]
+            if {abs($fnow/$target - 1.0) <= $tune_tolerance} {
+                break
+            }
+            set cacross [expr {[dict get $osc ctank] + [dict get $osc cdev] + [dict get $spec transformer cp]}]
+            set ctank [expr {$cacross*($fnow/$target)**2 - [dict get $osc cdev] - [dict get $spec transformer cp]}]
+        }
+
+        # check the slow and fast ends at full load
+        set weakest Inf
+        set weak_corner ""
+        foreach corner $corners_slow {
+            set figures [run $spec $deck $corner $paths {iload 5m} [file join $folder $corner] $names]
+            if {[dict get $figures vrect_min_v] < $weakest} {
+                set weakest [dict get $figures vrect_min_v]
+                set weak_corner $corner
+            }
+        }
+        set fast [run $spec $deck ff_cold $paths {iload 5m} [file join $folder ff_cold] $names]
+        lappend history [dict create step $step scale $scale wn [dict get $osc wn] wp [dict get $osc wp] \
+            ctank [dict get $osc ctank] fosc [dict get $typical fosc_mhz] vrect_tt [dict get $typical vrect_v] \
+            weakest $weakest weak_corner $weak_corner fast [dict get $fast vrect_max_v] \
+            efficiency [dict get $typical efficiency_pct]]
+        puts [format "cunlink: co-design step %d: scale %.2f, f_osc %.0f MHz at tt, VRECT at 5 mA lowest %.3f V (%s), highest %.3f V (ff_cold)" \
+            $step $scale [dict get $typical fosc_mhz] $weakest $weak_corner [dict get $fast vrect_max_v]]
+        if {$weakest >= $vrect_floor || $scale + $scale_step > $scale_limit + 1e-9} {
+            break
+        }
+        set scale [expr {$scale + $scale_step}]
+    }
+
+    # fit the starting VRECT of the link bench at tt
+    set light [run $spec $deck tt $paths {iload 1m} [file join $folder tt_light] $names]
+    set rout [expr {([dict get $light vrect_v] - [dict get $typical vrect_v])/4e-3}]
+    set voc [expr {[dict get $light vrect_v] + $rout*1e-3}]
+
+    # record the loop
+    set notes [list [list "Rectifier multiplicity" $multiplicity \
+        [format "%.0f ohm per unit against a tenth of the %.0f ohm input resistance" $per_unit $rrect]]]
+    foreach row $history {
+        lappend notes [list "Co-design step [dict get $row step]" \
+            [format "oscillator scale %.2f (NMOS %.0f um, PMOS %.0f um), tank %.2f pF" [dict get $row scale] [dict get $row wn] [dict get $row wp] [expr {[dict get $row ctank]*1e12}]] \
+            [format "f_osc %.0f MHz and VRECT %.3f V at tt; lowest VRECT at 5 mA %.3f V (%s) against %.2f V; highest %.3f V at ff_cold against V_H - 5%% = %.3f V" \
+                [dict get $row fosc] [dict get $row vrect_tt] [dict get $row weakest] [dict get $row weak_corner] $vrect_floor \
+                [dict get $row fast] [expr {$vh*(1.0 - $threshold_spread)}]]]
+    }
+    lappend notes [list "Link at tt" [format "V_oc %.3f V, R_out %.0f ohm" $voc $rout] \
+        "from VRECT at 1 and 5 mA; the link bench starts VRECT there, so it measures the steady state and not a start from a far-off voltage"]
+    return [dict create osc $osc rect $rect reservoir $reservoir history $history notes $notes voc $voc rout $rout]
+}

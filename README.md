@@ -2,7 +2,15 @@
 
 cunlink sizes, draws and signs off the analog blocks of a supply tile on IHP SG13G2. The tile takes 3.3 V on its primary side, drives an external transformer with a VHF power oscillator, rectifies the secondary into a reservoir capacitor and regulates 1.5 V with a capless LDO. You give the tool a specification file (a Tcl dict with VDD, VOUT, the load range, the corners and a lumped transformer model), and it writes sized netlists, ngspice testbenches and KLayout layouts under `build/`.
 
-The first cell, `power_osc`, is built: a complementary cross-coupled pair of hv MOS with an NMOS footer switch as the enable, a `cap_cmim` tank across the primary and a p+ guard ring tied to GND. The rectifier, reservoir, bandgap, LDO and controller are not built yet, and `signoff/pending` lists every row, cell, fault and view that is still open.
+Three cells of the link are built, each with its layout, extraction and benches:
+
+| Cell | Contents | Ports |
+|---|---|---|
+| `power_osc` | complementary cross-coupled hv pair with no tail source, NMOS footer switch as the enable, start pulse on EN, split `cap_cmim` tank, p+ guard ring | VDD GND EN LP_P LP_N |
+| `rectifier` | full-wave bridge of cross-coupled hv NMOS and hv PMOS whose gates are coupled from the opposite secondary node, clamped to VRECT while their drain is low and held at VRECT through rppd, split secondary capacitor, hold-down NMOS on STOP, p+ guard ring | LS_P LS_N VRECT GND STOP |
+| `reservoir` | 120 pF `cap_cmim` array | VRECT GND |
+
+The bandgap, LDO and controller are not built yet, and `signoff/pending` lists every row, cell, fault and view that is still open, and every figure of the project's own checks that misses.
 
 ## Requirements
 
@@ -28,8 +36,9 @@ make test
 
 | Command | Result |
 |---|---|
-| `bin/cunlink size SPEC` | sized netlists, the transformer subcircuit, the osc testbench, the layout sizes and `sizing.md` under `build/DESIGN/` |
+| `bin/cunlink size SPEC` | co-designs the link over the corners and writes the sized netlists, the transformer subcircuit, the testbenches, the layout sizes and `sizing.md` under `build/DESIGN/` |
 | `bin/cunlink layout SPEC` | runs the KLayout scripts with the sizes and writes `build/DESIGN/gds/` |
+| `bin/cunlink study SPEC` | runs the link, idle and burst benches on the sized schematics over every corner and load and writes the link study (`--report FILE`) |
 | `bin/cunlink analyze SPEC` | the link analysis over the R_RECT, C_RECT and frequency grid, as `build/DESIGN/analysis/link_analysis.csv` and a short Markdown table |
 | `bin/cunlink check-model SPEC` | the same grid simulated in ngspice, the Z-parameter read-back and the DC loss, with every miss listed in `build/DESIGN/link_check.md` (`--report FILE` writes it elsewhere) |
 
@@ -49,18 +58,26 @@ Numbers may carry one SPICE scale suffix (`8n`, `2.2`, `5m`).
 
 ## Power oscillator
 
-`cunlink size` characterises unit hv devices in ngspice at the typical corner, sizes the pair so that the PMOS, NMOS and footer in series hold at most a fifth of the tank's parallel resistance, and picks the tank capacitor that puts the resonance of the loaded transformer at 400 MHz. Every value and its reason is written to `build/supply_tile/sizing.md`.
+`cunlink size` characterises unit hv devices in ngspice at the typical corner and sizes the pair so that the PMOS, NMOS and footer in series hold at most a fifth of the tank's parallel resistance, times the co-design scale. A balanced pair has nothing to start its differential swing, so a stack of two hv NMOS pulls LP_N low for about a nanosecond after each rising edge of EN (a matched dummy stack loads LP_P). From idle this brings the primary to 80% of its swing within 5.3 ns at every corner in the signoff run of this commit, where the balanced schematic without it needed about 50 ns.
 
-The osc testbench drives the transformer model into 200 Ω parallel to 8 pF on the secondary and prints the figures below. The project's own rows in `signoff/cunlink.toml` hold them at every corner.
+The osc testbench drives the transformer model into 200 Ω parallel to 8 pF on the secondary, starts from idle with no stimulus but EN, and prints the figures in the bench table below.
 
-| Figure | Meaning | Limit |
-|---|---|---|
-| fosc_mhz | oscillation frequency | 200 to 600 MHz |
-| idd_ma | mean VDD current | |
-| pload_mw | power in the secondary load | |
-| efficiency_pct | load power over VDD power | |
-| hv_max_v | largest voltage across two terminals of any hv MOS | 3.6 V |
-| en_low_current_ua | VDD current with the footer off | 10 µA |
+## Link co-design
+
+`cunlink size` follows the co-design procedure of the on-chip galvanic isolation thesis (section 2.3.2) with ngspice in the loop. The rectifier multiplicity comes from its on-resistance against the input resistance at full load, and the secondary capacitor is the largest that keeps the secondary resonance 1.4 times above f_osc. The oscillator starts from its switch-resistance rule and is raised in steps of 25% until VRECT at 5 mA, ripple included, holds 1.9 V at both slow corners. At each step the tank is pulled onto 400 MHz with the link bench at tt. Every value and step is written to `build/supply_tile/sizing.md`.
+
+STOP must be driven high (the inverse of the enable, in the VDD domain) whenever the oscillator is stopped, because an undriven bridge with VRECT present can oscillate by itself on the secondary. The benches drive it from the inverse of EN.
+
+`make extract` writes the project's own Magic extraction of each cell (`layout/extract.tcl`), with the parallel fingers of each device merged and the wiring capacitance kept, and `signoff` simulates every bench on it (`extracted` in `signoff/cunlink.toml`).
+
+| Bench | Circuit | Figures | Project rows |
+|---|---|---|---|
+| osc | `power_osc` into 200 Ω parallel to 8 pF | fosc_mhz, idd_ma, pload_mw, efficiency_pct, start_ns, hv_max_v, en_low_current_ua | fosc 200 to 600 MHz, hv_max_v at most 3.6 V, en_low_current_ua at most 10 µA, start_ns at most 8 ns |
+| link | `power_osc`, transformer, `rectifier`, `reservoir`, DC load, no controller | vrect_v, vrect_min_v, vrect_max_v, ripple_mvpp, efficiency_pct (VDD to VRECT), fosc_mhz, hv_max_v | hv_max_v at most 3.6 V from 0.5 to 6 mA, vrect_min_v at least 1.9 V and vrect_max_v at most 0.95 V_H at 5 mA |
+| idle | the link started at V_L and stopped at V_H | idle_ua, hv_max_v | idle_ua at most 10 µA |
+| burst | the link under an ideal window comparator on VRECT | vrect_min_v, vrect_max_v, en_edges, hv_max_v | vrect_min_v at least 1.8 V with the thresholds 5% low and high |
+
+`make link-study` writes `doc/link_study.md`: VRECT against load at each corner, the open-circuit voltage and output resistance, the largest bursting load and its restart dip, the efficiency, the ripple against the hold-up bound, and whether the VRECT window closes.
 
 ## Link analysis
 
@@ -88,8 +105,8 @@ The rows below are part of one run of `cunlink analyze specs/supply_tile.tcl` (R
 | lib/cunlink/ | the Tcl package |
 | specs/ | specification files |
 | templates/ | SPICE testbench templates |
-| layout/ | KLayout scripts |
+| layout/ | KLayout scripts and the Magic extraction script |
 | checks/ | the project's own layout checks |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tcltest and Python tests, tests/cases/, tests/fixtures/, tests/faults/ |
-| doc/ | design review table, run times and the link check report |
+| doc/ | design review table, run times, the link check report and the link study |

@@ -14,7 +14,7 @@ Run: `signoff run signoff/cunlink.toml --only spec` wrote one deck per corner (t
 | ff_cold | 25.3 s | 3877 | 6.5 ms |
 | ff_hot | 19.8 s | 3834 | 5.2 ms |
 
-The extracted netlist holds 292 MOS instances, one for each finger, because Magic does not merge parallel fingers. The same bench on the schematic netlist (5 MOS instances) took 0.39 s for 3957 points at tt, about 0.1 ms per point, so the extracted run is about 50 times slower. The project's own merged extraction is not built yet.
+The extracted netlist holds 292 MOS instances, one for each finger, because Magic does not merge parallel fingers. The same bench on the schematic netlist (5 MOS instances) took 0.39 s for 3957 points at tt, about 0.1 ms per point, so the extracted run is about 50 times slower. These runs predate the start pulse and the project's merged extraction, which the next sections use.
 
 An earlier run of the same bench with a 20 ps step limit took 42 to 47 s per corner for about 9530 points (4.4 to 4.9 ms per point). The fosc, efficiency and hv_max_v figures of the schematic moved by less than 0.5% between the two step limits at tt, so the bench now uses 50 ps.
 
@@ -25,3 +25,26 @@ An earlier run of the same bench with a 20 ps step limit took 42 to 47 s per cor
 ## Link analysis and model check
 
 Run: `taskset -c 0 bin/cunlink check-model specs/supply_tile.tcl`, three times in a row on one core of the design machine, after `cunlink size`. It simulates the 125-point AC grid in one ngspice process, the Z-parameter read-back and the DC operating point, and it reruns the osc bench at tt on the schematic for I_DD. The three runs took 1.05, 0.78 and 0.64 s of wall time, well inside the minute that the check may take. `cunlink analyze` took 0.70 s in the same way, most of it in the osc bench.
+
+## Benches on the merged extraction
+
+Since the rectifier was added, signoff simulates every bench on the project's own extraction (`make extract`, layout/extract.tcl), which merges the fingers of each device and keeps the wiring capacitance. Run: the decks that `signoff run signoff/cunlink.toml` wrote for this commit were rerun alone, one after the other, with `ngspice -b run.sp` and `set num_threads=1` on the design machine.
+
+| Bench | Run | Run time | Accepted points | Cost of one point |
+|---|---|---|---|---|
+| osc | tt | 2.2 s | 4026 | 0.55 ms |
+| link | tt, 5 mA | 3.1 s | 6356 | 0.49 ms |
+| link | tt, 2.5 mA | 3.2 s | 6462 | 0.50 ms |
+| idle | tt | 4.1 s | | |
+| burst | tt, 0.5 mA, thresholds -5% | 12.2 s | | |
+| burst | ff_cold, 0.5 mA, thresholds -5% | 13.2 s | | |
+
+The idle and burst decks print no point count. On the merged extraction the osc bench costs about a tenth of what it cost on signoff's extraction of the smaller, earlier oscillator (5.2 to 6.5 ms per point). Extracting the three cells takes about 2 s each.
+
+The spec check runs 5 osc, 20 link, 5 idle and 20 burst decks, about 340 s of single-thread time, so it needs about three minutes on 2 cores. The whole `signoff run signoff/cunlink.toml` took 86 s of wall time on the design machine (drc 18 s, lvs 4 s, pex 3 s, spec 68 s, faults 16 s, partly in parallel).
+
+## Sizing and study
+
+`make size` runs the co-design loop: one unit-device deck, then at each step up to three link runs at tt to pull the tank onto 400 MHz and one each at ss_cold, ss_hot and ff_cold. On the design machine the loop took two steps and the whole `make all` took 71 s, of which sizing is about 50 s (the link bench on schematics takes 4 to 5 s a run).
+
+`make link-study` runs 80 decks (9 loads, the idle bench and 6 burst runs at each corner) 8 at a time and took 99 s of wall time on the design machine. It is not part of CI, and doc/link_study.md names the run that made it.
