@@ -39,7 +39,7 @@ Since the rectifier was added, signoff simulates every bench on the project's ow
 | burst | tt, 0.5 mA, thresholds -5% | 12.2 s | | |
 | burst | ff_cold, 0.5 mA, thresholds -5% | 13.2 s | | |
 
-The idle and burst decks print no point count. On the merged extraction the osc bench costs about a tenth of what it cost on signoff's extraction of the smaller, earlier oscillator (5.2 to 6.5 ms per point). Extracting the three cells takes about 2 s each.
+The idle and burst decks print no point count. For comparison, the same link deck (tt, 5 mA) was rerun on signoff's own flat extraction of the three cells (`signoff extract` with `extracted` removed from a copy of the configuration), which keeps one MOS instance for each finger (468 instances in `power_osc`, 268 in `rectifier`). It took 156 s for 6030 points, 26 ms per point, about 50 times the merged netlist's cost, and gave VRECT 2.305 V, 11.7% efficiency and 391 MHz against 2.271 V, 11.2% and 388 MHz on the merged netlist. The merged netlist therefore reads VRECT about 34 mV (1.5%) lower at this point, which is on the safe side for the 1.9 V floor but not for the 0.95 V_H ceiling; the difference is not explained yet. On the merged extraction the osc bench costs about a tenth of what it cost on signoff's extraction of the smaller, earlier oscillator (5.2 to 6.5 ms per point). Extracting the three cells takes about 2 s each.
 
 The spec check runs 5 osc, 20 link, 5 idle and 20 burst decks, about 340 s of single-thread time, so it needs about three minutes on 2 cores. The whole `signoff run signoff/cunlink.toml` took 86 s of wall time on the design machine (drc 18 s, lvs 4 s, pex 3 s, spec 68 s, faults 16 s, partly in parallel).
 
