@@ -1,6 +1,8 @@
 # Placement and routing helpers
 
+import json
 import math
+import os
 
 import pya
 
@@ -327,3 +329,66 @@ class MimUnit:
         self.mim = (x + mim.left, y + mim.bottom, x + mim.right, y + mim.top)
         self.bottom = (x + bottom.left, y + bottom.bottom, x + bottom.right, y + bottom.top)
         self.top = (x + top.left, y + top.bottom, x + top.right, y + top.top)
+
+
+class SizesError(Exception):
+    pass
+
+
+def number(device, key, integer=False, allow_zero=False):
+    value = device.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizesError(f"device {device.get('name')} needs a number for '{key}', got {value!r}")
+    if value < 0 or (value == 0 and not allow_zero):
+        raise SizesError(f"device {device.get('name')} needs a {'non-negative' if allow_zero else 'positive'} "
+                         f"number for '{key}', got {value!r}")
+    if integer:
+        if value != int(value):
+            raise SizesError(f"device {device.get('name')} needs a whole number for '{key}', got {value!r}")
+        return int(value)
+    return float(value)
+
+
+def read_devices(path, cell, ports, topology, pcells):
+    if not path:
+        raise SizesError("no sizes file given (use -rd sizes=PATH)")
+    if not os.path.isfile(path):
+        raise SizesError(f"sizes file {path} does not exist")
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise SizesError(f"sizes file {path} cannot be read as JSON: {' '.join(str(error).split())}")
+    if not isinstance(data, dict):
+        raise SizesError(f"sizes file {path} does not hold a JSON object")
+    if data.get("cell") != cell:
+        raise SizesError(f"sizes file {path} is for cell {data.get('cell')!r}, not {cell}")
+    if data.get("pins") != ports:
+        raise SizesError(f"sizes file {path} lists pins {data.get('pins')!r}, expected {ports}")
+    devices = data.get("devices")
+    if not isinstance(devices, list):
+        raise SizesError(f"sizes file {path} has no device list")
+
+    # check every device against the topology
+    sizes = {}
+    for device in devices:
+        if not isinstance(device, dict) or device.get("name") not in topology:
+            raise SizesError(f"sizes file {path} has an unexpected device entry {device!r}")
+        name = device["name"]
+        if name in sizes:
+            raise SizesError(f"device {name} appears twice in {path}")
+        model, nets = topology[name]
+        if device.get("model") != model:
+            raise SizesError(f"device {name} must be a {model}, got {device.get('model')!r}")
+        if device.get("nets") != nets:
+            raise SizesError(f"device {name} connects {device.get('nets')!r}, expected {nets}")
+        entry = {"w": number(device, "w"), "l": number(device, "l"), "m": number(device, "m", integer=True)}
+        if model in pcells:
+            entry["ng"] = number(device, "ng", integer=True)
+        if model == "rppd":
+            entry["b"] = number(device, "b", integer=True, allow_zero=True)
+        sizes[name] = entry
+    missing = sorted(set(topology) - set(sizes))
+    if missing:
+        raise SizesError(f"sizes file {path} lacks devices {', '.join(missing)}")
+    return sizes

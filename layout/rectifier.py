@@ -1,7 +1,6 @@
 # Rectifier layout
 
 import itertools
-import json
 import math
 import os
 import sys
@@ -76,62 +75,11 @@ def fail(message):
     sys.exit(1)
 
 
-def number(device, key, integer=False, allow_zero=False):
-    value = device.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        fail(f"device {device.get('name')} needs a number for '{key}', got {value!r}")
-    if value < 0 or (value == 0 and not allow_zero):
-        fail(f"device {device.get('name')} needs a {'non-negative' if allow_zero else 'positive'} "
-             f"number for '{key}', got {value!r}")
-    if integer:
-        if value != int(value):
-            fail(f"device {device.get('name')} needs a whole number for '{key}', got {value!r}")
-        return int(value)
-    return float(value)
-
-
 def read_sizes(path):
-    if not path:
-        fail("no sizes file given (use -rd sizes=PATH)")
-    if not os.path.isfile(path):
-        fail(f"sizes file {path} does not exist")
     try:
-        with open(path) as handle:
-            data = json.load(handle)
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        fail(f"sizes file {path} cannot be read as JSON: {' '.join(str(error).split())}")
-    if not isinstance(data, dict):
-        fail(f"sizes file {path} does not hold a JSON object")
-    if data.get("cell") != CELL:
-        fail(f"sizes file {path} is for cell {data.get('cell')!r}, not {CELL}")
-    if data.get("pins") != PORTS:
-        fail(f"sizes file {path} lists pins {data.get('pins')!r}, expected {PORTS}")
-    devices = data.get("devices")
-    if not isinstance(devices, list):
-        fail(f"sizes file {path} has no device list")
-
-    # check every device against the topology
-    sizes = {}
-    for device in devices:
-        if not isinstance(device, dict) or device.get("name") not in TOPOLOGY:
-            fail(f"sizes file {path} has an unexpected device entry {device!r}")
-        name = device["name"]
-        if name in sizes:
-            fail(f"device {name} appears twice in {path}")
-        model, nets = TOPOLOGY[name]
-        if device.get("model") != model:
-            fail(f"device {name} must be a {model}, got {device.get('model')!r}")
-        if device.get("nets") != nets:
-            fail(f"device {name} connects {device.get('nets')!r}, expected {nets}")
-        entry = {"w": number(device, "w"), "l": number(device, "l"), "m": number(device, "m", integer=True)}
-        if model in PCELLS:
-            entry["ng"] = number(device, "ng", integer=True)
-        if model == "rppd":
-            entry["b"] = number(device, "b", integer=True, allow_zero=True)
-        sizes[name] = entry
-    missing = sorted(set(TOPOLOGY) - set(sizes))
-    if missing:
-        fail(f"sizes file {path} lacks devices {', '.join(missing)}")
+        sizes = place.read_devices(path, CELL, PORTS, TOPOLOGY, PCELLS)
+    except place.SizesError as error:
+        fail(str(error))
 
     # check what the floorplan needs
     for left, right in PAIRS:

@@ -1,6 +1,5 @@
 # Reservoir capacitor layout
 
-import json
 import math
 import os
 import sys
@@ -31,45 +30,12 @@ def fail(message):
     sys.exit(1)
 
 
-def number(device, key, integer=False):
-    value = device.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        fail(f"device {device.get('name')} needs a positive number for '{key}', got {value!r}")
-    if integer:
-        if value != int(value):
-            fail(f"device {device.get('name')} needs a whole number for '{key}', got {value!r}")
-        return int(value)
-    return float(value)
-
-
 def read_sizes(path):
-    if not path:
-        fail("no sizes file given (use -rd sizes=PATH)")
-    if not os.path.isfile(path):
-        fail(f"sizes file {path} does not exist")
     try:
-        with open(path) as handle:
-            data = json.load(handle)
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        fail(f"sizes file {path} cannot be read as JSON: {' '.join(str(error).split())}")
-    if not isinstance(data, dict):
-        fail(f"sizes file {path} does not hold a JSON object")
-    if data.get("cell") != CELL:
-        fail(f"sizes file {path} is for cell {data.get('cell')!r}, not {CELL}")
-    if data.get("pins") != PORTS:
-        fail(f"sizes file {path} lists pins {data.get('pins')!r}, expected {PORTS}")
-    devices = data.get("devices")
-    if not isinstance(devices, list) or len(devices) != 1:
-        fail(f"sizes file {path} must list exactly one device")
-    device = devices[0]
-    if not isinstance(device, dict) or device.get("name") not in TOPOLOGY:
-        fail(f"sizes file {path} has an unexpected device entry {device!r}")
-    model, nets = TOPOLOGY[device["name"]]
-    if device.get("model") != model:
-        fail(f"device {device['name']} must be a {model}, got {device.get('model')!r}")
-    if device.get("nets") != nets:
-        fail(f"device {device['name']} connects {device.get('nets')!r}, expected {nets}")
-    size = {"w": number(device, "w"), "l": number(device, "l"), "m": number(device, "m", integer=True)}
+        sizes = place.read_devices(path, CELL, PORTS, TOPOLOGY, ())
+    except place.SizesError as error:
+        fail(str(error))
+    size = sizes[next(iter(TOPOLOGY))]
     if min(size["w"], size["l"]) < 1.14 or size["w"] * size["l"] > 5625.0:
         fail(f"cap_cmim unit {size['w']} x {size['l']} um is outside the kit's 1.14 um and 5625 um2 limits")
     return size
