@@ -1,5 +1,6 @@
 # Placement and routing helpers
 
+import itertools
 import json
 import math
 import os
@@ -392,3 +393,52 @@ def read_devices(path, cell, ports, topology, pcells):
     if missing:
         raise SizesError(f"sizes file {path} lacks devices {', '.join(missing)}")
     return sizes
+
+
+def spread(fingers, rows):
+    base, extra = divmod(fingers, rows)
+    return [base + 1 if index < extra else base for index in range(rows)]
+
+
+def flip_role(role):
+    return "D" if role == "S" else "S"
+
+
+def plan_rows(groups, clash=()):
+    """Choose each device's first bottom role so that facing buses share nets, with GND at the bottom.
+
+    Among the plans that share most, the one with fewest facing pairs of the nets in clash wins.
+    """
+    clash = set(clash)
+    best = None
+    for choice in itertools.product("SD", repeat=len(groups)):
+        rows = []
+        for (device, counts), first in zip(groups, choice):
+            role = first
+            for fingers in counts:
+                rows.append({"device": device, "fingers": fingers, "bottom": role, "top": flip_role(role)})
+                role = flip_role(role)
+        if rows[0]["device"].nets[rows[0]["bottom"]] != "GND":
+            continue
+        facing = [
+            {lower["device"].nets[lower["top"]], upper["device"].nets[upper["bottom"]]}
+            for lower, upper in zip(rows, rows[1:])
+        ]
+        shared = sum(1 for nets in facing if len(nets) == 1)
+        clashes = sum(1 for nets in facing if clash and nets == clash)
+        if best is None or (shared, -clashes) > best[0]:
+            best = ((shared, -clashes), rows)
+    return best[1]
+
+
+def merge_stripes(intervals, height, space):
+    grown = []
+    for y0, y1 in sorted(intervals):
+        if y1 - y0 < height:
+            middle = (y0 + y1) / 2
+            y0, y1 = middle - height / 2, middle + height / 2
+        if grown and y0 - grown[-1][1] < space:
+            grown[-1] = (grown[-1][0], max(grown[-1][1], y1))
+        else:
+            grown.append((y0, y1))
+    return [(snap(y0), snap(y1)) for y0, y1 in grown]

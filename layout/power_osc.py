@@ -138,41 +138,11 @@ class Device:
     def split(self, span, fingers=None):
         fingers = self.fingers if fingers is None else fingers
         per_row = max(1, int((span - 0.30) // self.pitch))
-        return spread(fingers, max(1, math.ceil(fingers / per_row)))
-
-
-def spread(fingers, rows):
-    base, extra = divmod(fingers, rows)
-    return [base + 1 if index < extra else base for index in range(rows)]
-
-
-def flip_role(role):
-    return "D" if role == "S" else "S"
+        return place.spread(fingers, max(1, math.ceil(fingers / per_row)))
 
 
 def reach(role):
     return place.MosRow.reach(role == "S")
-
-
-def plan_rows(groups):
-    """Choose each device's first bottom role so that facing buses share nets, with GND at the bottom."""
-    best = None
-    for choice in itertools.product("SD", repeat=len(groups)):
-        rows = []
-        for (device, counts), first in zip(groups, choice):
-            role = first
-            for fingers in counts:
-                rows.append({"device": device, "fingers": fingers, "bottom": role, "top": flip_role(role)})
-                role = flip_role(role)
-        if rows[0]["device"].nets[rows[0]["bottom"]] != "GND":
-            continue
-        shared = sum(
-            1 for lower, upper in zip(rows, rows[1:])
-            if lower["device"].nets[lower["top"]] == upper["device"].nets[upper["bottom"]]
-        )
-        if best is None or shared > best[0]:
-            best = (shared, rows)
-    return best[1]
 
 
 class Floorplan:
@@ -219,8 +189,8 @@ class Floorplan:
         enable = devices["MEN"]
         halves = [math.ceil(enable.fingers / 2), enable.fingers // 2]
         enable_rows = enable.split(self.span, halves[0])
-        enable_right = spread(halves[1], len(enable_rows))
-        self.plan = plan_rows([
+        enable_right = place.spread(halves[1], len(enable_rows))
+        self.plan = place.plan_rows([
             (enable, enable_rows), (devices["MN"], devices["MN"].split(self.span)),
             (devices["MP"], devices["MP"].split(self.span)),
         ])
@@ -386,16 +356,7 @@ class Floorplan:
                            f"{self.load_y + load['l']:.2f} um")
 
     def stripes(self, intervals):
-        grown = []
-        for y0, y1 in sorted(intervals):
-            if y1 - y0 < self.stripe_height:
-                middle = (y0 + y1) / 2
-                y0, y1 = middle - self.stripe_height / 2, middle + self.stripe_height / 2
-            if grown and y0 - grown[-1][1] < TM1_SPACE:
-                grown[-1] = (grown[-1][0], max(grown[-1][1], y1))
-            else:
-                grown.append((y0, y1))
-        return [(place.snap(y0), place.snap(y1)) for y0, y1 in grown]
+        return place.merge_stripes(intervals, self.stripe_height, TM1_SPACE)
 
     def plan_tank(self):
         cap = self.cap

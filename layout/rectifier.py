@@ -1,6 +1,5 @@
 # Rectifier layout
 
-import itertools
 import math
 import os
 import sys
@@ -121,39 +120,7 @@ class Device:
 
     def split(self, span):
         per_row = max(1, int((span - 0.30) // self.pitch))
-        return spread(self.fingers, max(1, math.ceil(self.fingers / per_row)))
-
-
-def spread(fingers, rows):
-    base, extra = divmod(fingers, rows)
-    return [base + 1 if index < extra else base for index in range(rows)]
-
-
-def flip_role(role):
-    return "D" if role == "S" else "S"
-
-
-def plan_rows(groups):
-    """Choose each device's first bottom role so that facing buses share nets, with GND at the bottom."""
-    best = None
-    for choice in itertools.product("SD", repeat=len(groups)):
-        rows = []
-        for (device, counts), first in zip(groups, choice):
-            role = first
-            for fingers in counts:
-                rows.append({"device": device, "fingers": fingers, "bottom": role, "top": flip_role(role)})
-                role = flip_role(role)
-        if rows[0]["device"].nets[rows[0]["bottom"]] != "GND":
-            continue
-        facing = [
-            {lower["device"].nets[lower["top"]], upper["device"].nets[upper["bottom"]]}
-            for lower, upper in zip(rows, rows[1:])
-        ]
-        shared = sum(1 for nets in facing if len(nets) == 1)
-        clashes = sum(1 for nets in facing if nets == {"GND", "VRECT"})
-        if best is None or (shared, -clashes) > best[0]:
-            best = ((shared, -clashes), rows)
-    return best[1]
+        return place.spread(self.fingers, max(1, math.ceil(self.fingers / per_row)))
 
 
 def supplies_face(lower, upper):
@@ -220,10 +187,10 @@ class Floorplan:
 
     def plan_rows(self):
         devices = self.devices
-        self.plan = plan_rows([
+        self.plan = place.plan_rows([
             (devices["MN"], devices["MN"].split(self.span)),
             (devices["MP"], devices["MP"].split(self.span)),
-        ])
+        ], clash=("GND", "VRECT"))
         for row in self.plan:
             row["gate_side"] = "bottom" if row["bottom"] == "S" else "top"
             row["clamp"] = False
@@ -328,16 +295,7 @@ class Floorplan:
         self.own_low = min(bus["y0"] for bus in buses if bus["net"] == "OWN")
 
     def stripes(self, intervals):
-        grown = []
-        for y0, y1 in sorted(intervals):
-            if y1 - y0 < self.stripe_height:
-                middle = (y0 + y1) / 2
-                y0, y1 = middle - self.stripe_height / 2, middle + self.stripe_height / 2
-            if grown and y0 - grown[-1][1] < TM1_SPACE:
-                grown[-1] = (grown[-1][0], max(grown[-1][1], y1))
-            else:
-                grown.append((y0, y1))
-        return [(place.snap(y0), place.snap(y1)) for y0, y1 in grown]
+        return place.merge_stripes(intervals, self.stripe_height, TM1_SPACE)
 
     def plan_caps(self):
         tuning = self.tuning
