@@ -27,13 +27,19 @@ the order of work that will cover it.
      - blocks the specification
      - Upper PMOS gates coupled through capacitors and held at VRECT
        through rppd, idle-current budget of 10 µA.
-     - The idle bench starts the link at V_L, stops it at V_H and reads the
-       current that the undriven bridge draws from VRECT, held to 10 µA at
-       every corner by the project row ``idle_current``. On the extracted
-       netlist the undriven bridge first oscillated by itself from VRECT at
-       ff_hot (8.3 mA), so two hv NMOS now hold LS_P and LS_N at GND while
-       the link is stopped (rectifier input STOP). doc/link_study.md gives
-       the idle current per corner (below 1 µA).
+     - The idle bench starts the link at V_L, stops it at V_H and reads
+       the charge that the link draws from VRECT in the 150 ns after EN
+       falls (``stop_charge_pc``, row ``idle_stop_charge``, at most a
+       quarter of 0.9 C_R (0.97 V_H - 1.03 V_L), written by ``cunlink
+       size`` from the window in force) and the current 400 ns later (row
+       ``idle_current``, 10 µA), at every corner. A review run found that
+       the coupled PMOS gates stay low during the ring-down and drained
+       98 pC per stop at tt, so two PMOS switches now pull both gates to
+       VRECT while EN is low, and two hv NMOS hold LS_P and LS_N at GND on
+       STOP. tests/bench.test compares ``stop_charge_pc`` with the integral
+       of the written VRECT current and shows that a rectifier without the
+       switches fails the row (169 pC at tt). doc/link_study.md gives the
+       figures per corner and for the rectifiers tried.
    * - 2
      - At mid loads in bursts, a 40 ns minimum off time and a clocked
        restart let VRECT fall near 1.4 V, under the LDO's 1.8 V input.
@@ -135,26 +141,32 @@ the order of work that will cover it.
        link restarts, because the coupling capacitor holds VRECT from the
        idle state, and the gate then sees over 3.6 V to its drain.
      - degrades margin (oxide reliability)
-     - Case held. A clamp PMOS from each gate to VRECT, gated by the
-       PMOS's own drain, was added and sized at 10% of the PMOS width.
-       It holds steady operation under 3.6 V, but the first cycles after a
-       restart still reach 3.6 to 3.7 V at some corners.
-     - The project row ``link_hv_stress`` holds steady operation. The
-       restart figure is a figure of the idle and burst benches in
-       doc/link_study.md and stands as a listed miss in signoff/pending.
+     - Case held. Each gate now has a diode-connected PMOS clamp to VRECT
+       (30% of the PMOS width), which acts from the first cycle whatever
+       the drains do, and the coupling capacitor is 1 pF instead of 3 pF.
+     - The idle bench prints ``restart_hv_max_v``, the largest terminal
+       voltage in the first 20 ns from idle, held to 3.6 V at every corner
+       by the project row ``idle_restart_hv_stress``. tests/bench.test
+       shows that a clamp cut to two fingers fails it at ff_cold. The
+       project row ``link_hv_stress`` holds steady operation. What still
+       passes 3.6 V near V_H and right after a stop is listed in
+       signoff/pending with its figures from doc/link_study.md.
    * - 14
      - With the thresholds 5% low, the tile bursts at 5 mA at ff_cold and
        the restart dip from V_L falls under 1.8 V, yet the ripple row runs
        with nominal thresholds.
      - blocks the specification
-     - Case held for the plan. The window is set from the thresholds at
-       -5%: VRECT at 5 mA must stay below 0.95 V_H, and the restart dip is
-       computed from 0.95 V_L. The link meets both (2.52 V at ff_cold, dip
-       to 1.81 V).
-     - The project rows ``link_no_burst`` (0.95 V_H at 5 mA) and
-       ``burst_vrect_floor`` (burst bench with both thresholds at -5% and
-       +5%), and the study's window table. The steady bench with shifted
-       thresholds is not built yet (link core).
+     - Case held for the plan. The ceiling at 5 mA stays at 0.95 V_H, and
+       the revised plan puts the threshold accuracy at ±3%, so the burst
+       bench runs with both thresholds 3% low and 3% high.
+     - The project rows ``link_no_burst`` (0.95 V_H at 5 mA, written by
+       ``cunlink size`` with the window) and ``burst_vrect_floor`` (burst
+       bench with both thresholds at -3% and +3%). The burst bench drives
+       EN from rail to rail with STOP as its inverse and counts full-swing
+       edges only; tests/bench.test holds a case with V_H below the
+       open-circuit voltage that bursts, one above it that never stops,
+       and one with V_L at 1.6 V that fails the 1.8 V floor. The steady
+       bench with shifted thresholds is not built yet (link core).
    * - 15
      - The LDO has no budget for the burst waveform on VRECT, its largest
        disturbance, and the psrr and linestep benches look only at f_osc,

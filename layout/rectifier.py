@@ -10,16 +10,18 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import place  # noqa: E402
 
 CELL = "rectifier"
-PORTS = ["LS_P", "LS_N", "VRECT", "GND", "STOP"]
+PORTS = ["LS_P", "LS_N", "VRECT", "GND", "STOP", "EN"]
 TOPOLOGY = {
     "MNA": ("sg13_hv_nmos", {"d": "LS_P", "g": "LS_N", "s": "GND", "b": "GND"}),
     "MNB": ("sg13_hv_nmos", {"d": "LS_N", "g": "LS_P", "s": "GND", "b": "GND"}),
     "MPA": ("sg13_hv_pmos", {"d": "LS_P", "g": "GPA", "s": "VRECT", "b": "VRECT"}),
     "MPB": ("sg13_hv_pmos", {"d": "LS_N", "g": "GPB", "s": "VRECT", "b": "VRECT"}),
-    "MCA": ("sg13_hv_pmos", {"d": "GPA", "g": "LS_P", "s": "VRECT", "b": "VRECT"}),
-    "MCB": ("sg13_hv_pmos", {"d": "GPB", "g": "LS_N", "s": "VRECT", "b": "VRECT"}),
+    "MCA": ("sg13_hv_pmos", {"d": "GPA", "g": "VRECT", "s": "VRECT", "b": "VRECT"}),
+    "MCB": ("sg13_hv_pmos", {"d": "GPB", "g": "VRECT", "s": "VRECT", "b": "VRECT"}),
     "MSA": ("sg13_hv_nmos", {"d": "LS_P", "g": "STOP", "s": "GND", "b": "GND"}),
     "MSB": ("sg13_hv_nmos", {"d": "LS_N", "g": "STOP", "s": "GND", "b": "GND"}),
+    "MRA": ("sg13_hv_pmos", {"d": "GPA", "g": "EN", "s": "VRECT", "b": "VRECT"}),
+    "MRB": ("sg13_hv_pmos", {"d": "GPB", "g": "EN", "s": "VRECT", "b": "VRECT"}),
     "CCA": ("cap_cmim", {"plus": "GPA", "minus": "LS_N"}),
     "CCB": ("cap_cmim", {"plus": "GPB", "minus": "LS_P"}),
     "RA": ("rppd", {"plus": "GPA", "minus": "VRECT", "bulk": "GND"}),
@@ -27,8 +29,8 @@ TOPOLOGY = {
     "CS1": ("cap_cmim", {"plus": "LS_P", "minus": "LS_N"}),
     "CS2": ("cap_cmim", {"plus": "LS_N", "minus": "LS_P"}),
 }
-PAIRS = (("MNA", "MNB"), ("MPA", "MPB"), ("MCA", "MCB"), ("MSA", "MSB"), ("CCA", "CCB"), ("RA", "RB"),
-         ("CS1", "CS2"))
+PAIRS = (("MNA", "MNB"), ("MPA", "MPB"), ("MCA", "MCB"), ("MSA", "MSB"), ("MRA", "MRB"), ("CCA", "CCB"),
+         ("RA", "RB"), ("CS1", "CS2"))
 PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 
 # design currents in mA, rms at 400 MHz on the secondary nodes and gates, DC on VRECT
@@ -47,6 +49,7 @@ MIN_FINGER = 3.0
 MIN_CLAMP_FINGER = 1.0
 SWITCH_GAP = 2.0
 STOP_WIDTH = 0.4
+ENABLE_WIDTH = 0.4
 RING_WIDTH = 0.5
 RING_MARGIN_X = 1.0
 RING_BOTTOM = 0.1
@@ -85,7 +88,7 @@ def read_sizes(path):
         if sizes[left] != sizes[right]:
             fail(f"{left} and {right} must have equal sizes to be drawn mirrored")
     for name, least in (("MNA", MIN_FINGER), ("MPA", MIN_FINGER), ("MCA", MIN_CLAMP_FINGER),
-                        ("MSA", MIN_CLAMP_FINGER)):
+                        ("MSA", MIN_CLAMP_FINGER), ("MRA", MIN_CLAMP_FINGER)):
         finger = sizes[name]["w"] / sizes[name]["ng"]
         if finger < least:
             fail(f"{name} has {finger:.3f} um fingers; this floorplan needs at least {least} um")
@@ -127,20 +130,6 @@ def supplies_face(lower, upper):
     return {lower["device"].nets[lower["top"]], upper["device"].nets[upper["bottom"]]} == {"GND", "VRECT"}
 
 
-def strap_clamp(view, placed, drain, source_top, strap_width):
-    """Drains go down onto their bus through Via2, and sources go up to the well tap on Metal2 alone."""
-    via = place.CUTS[0][1]
-    half = via / 2
-    for index, xc in enumerate(placed.strips):
-        view.rect("Metal1", xc - placed.STRAP_M1 / 2, placed.y0, xc + placed.STRAP_M1 / 2, placed.y1)
-        view.array("Via1", xc - half, placed.y0 + 0.05, xc + half, placed.y1 - 0.05, via, 0.22)
-        if placed.role(index) == "D":
-            view.rect("Metal2", xc - strap_width / 2, placed.y0, xc + strap_width / 2, placed.y1)
-            view.array("Via2", xc - half, drain[0] + 0.05, xc + half, drain[1] - 0.05, via, 0.22)
-        else:
-            view.rect("Metal2", xc - strap_width / 2, placed.y0, xc + strap_width / 2, source_top)
-
-
 def gate_reach(row, side):
     return place.MosRow.reach(row["gate_side"] == side or (side == "top" and row.get("switch", False)))
 
@@ -158,7 +147,8 @@ class Floorplan:
         self.devices = {
             "MN": Device("MNA", sizes["MNA"], "GND", "OWN", "OTHER"),
             "MP": Device("MPA", sizes["MPA"], "VRECT", "OWN", "GATE"),
-            "MC": Device("MCA", sizes["MCA"], "VRECT", "GATE", "OWN"),
+            "MC": Device("MCA", sizes["MCA"], "VRECT", "GATE", "VRECT"),
+            "MR": Device("MRA", sizes["MRA"], "VRECT", "GATE", "EN"),
             "MS": Device("MSA", sizes["MSA"], "GND", "OWN", "STOP"),
         }
         self.report = []
@@ -193,14 +183,19 @@ class Floorplan:
         ], clash=("GND", "VRECT"))
         for row in self.plan:
             row["gate_side"] = "bottom" if row["bottom"] == "S" else "top"
-            row["clamp"] = False
-
-        # put the clamp on top, drain bus over the row, sources up to the well tap
-        clamp = devices["MC"]
-        self.plan.append({"device": clamp, "fingers": clamp.fingers, "bottom": "D", "top": "S",
-                          "gate_side": "bottom", "clamp": True})
-        for row in self.plan:
             row["length"] = row["device"].row_length(row["fingers"])
+            row["x0"] = -(self.row_inner + row["length"])
+        longest_p = max(row["length"] for row in self.plan if row["device"].kind == "pmosHV")
+
+        # stack the reset and clamp rows over the PMOS rows, sharing one drain bus
+        for name, bottom, top, gate_side in (("MR", "S", "D", "bottom"), ("MC", "D", "S", "top")):
+            device = devices[name]
+            length = device.row_length(device.fingers)
+            if length > longest_p + 1e-9:
+                fail(f"{device.name} needs a {length:.2f} um row, longer than the {longest_p:.2f} um PMOS rows "
+                     f"under it")
+            self.plan.append({"device": device, "fingers": device.fingers, "bottom": bottom, "top": top,
+                              "gate_side": gate_side, "length": length, "x0": -(self.row_inner + longest_p)})
 
         # hang the hold-down switch off the outer end of the bottom NMOS row, gate on top
         host = self.plan[0]
@@ -258,10 +253,6 @@ class Floorplan:
         buses = []
         for index, row in enumerate(self.plan):
             nets = row["device"].nets
-            if row["clamp"]:
-                row["own"] = {"D": (row["y0"], row["y1"]), "S": (self.tap_low, self.tap_high)}
-                buses.append({"net": nets["D"], "y0": row["y0"], "y1": row["y1"], "rows": [row]})
-                continue
             low_range = (row["y0"], row["mid"] - BUS_SPLIT)
             high_range = (row["mid"] + BUS_SPLIT, row["y1"])
             row["own"] = {row["bottom"]: low_range, row["top"]: high_range}
@@ -290,9 +281,15 @@ class Floorplan:
             row["pad"] = (center - place.MosRow.PAD, center + place.MosRow.PAD)
         stop_center = self.plan[0]["y1"] + offset
         self.stop = (place.snap(stop_center - STOP_WIDTH / 2), place.snap(stop_center + STOP_WIDTH / 2))
+        reset = self.row_of("MR")
+        enable_center = sum(reset["pad"]) / 2
+        self.enable = (place.snap(enable_center - ENABLE_WIDTH / 2), place.snap(enable_center + ENABLE_WIDTH / 2))
         self.other_low = min(row["pad"][0] for row in self.nmos)
-        self.gate_low = min(row["pad"][0] for row in self.pmos if not row["clamp"])
+        self.gate_low = min(row["pad"][0] for row in self.pmos if row["device"].gate == "GATE")
         self.own_low = min(bus["y0"] for bus in buses if bus["net"] == "OWN")
+
+    def row_of(self, key):
+        return next(row for row in self.plan if row["device"] is self.devices[key])
 
     def stripes(self, intervals):
         return place.merge_stripes(intervals, self.stripe_height, TM1_SPACE)
@@ -372,36 +369,31 @@ class Floorplan:
         for row in self.plan:
             device = row["device"]
             length = row["length"]
-            if row["clamp"]:
-                x0 = -(self.row_inner + self.longest_p)
-            else:
-                x0 = -(self.row_inner + length)
-            row["x0"] = x0
             placed = place.MosRow(view, device.kind, row["fingers"], device.finger_width, device.length,
-                                  x0, row["y0"])
+                                  row["x0"], row["y0"])
             if abs(placed.length - length) > 0.011 or abs(placed.pitch - device.pitch) > 0.006:
                 fail(f"{device.kind} PCell drew a {placed.length:.3f} um row where {length:.3f} um was planned")
             if abs((placed.y1 - placed.y0) - (row["y1"] - row["y0"])) > 0.011:
                 fail(f"{device.kind} PCell drew {placed.y1 - placed.y0:.3f} um fingers where "
                      f"{row['y1'] - row['y0']:.3f} um were planned")
-            strap_width = min(0.44, placed.pitch - 0.3)
-            if row["clamp"]:
-                strap_clamp(view, placed, row["own"]["D"], self.tap_high, strap_width)
-            else:
-                placed.strap(view, row["own"], strap_width)
+            placed.strap(view, row["own"], min(0.44, placed.pitch - 0.3))
             side = row["gate_side"]
-            if device.kind == "nmosHV":
+            if device.gate == "OTHER":
                 pad = placed.gate(view, side, (-self.stack_n_outer, -self.stack_n_inner))
                 view.rect("Metal4", -self.stack_n_inner - 0.01, pad[0], -self.center_inner, pad[1])
-            elif row["clamp"]:
-                pad = placed.gate(view, side, (-self.stack_p_outer, -self.stack_p_inner), metal="Metal2")
-                view.rect("Metal2", -self.edge_outer, pad[0], -self.stack_p_inner, pad[1])
-                view.rect("Metal3", -self.edge_outer, pad[0], -self.edge_inner, pad[1])
-                view.vias("Metal2", -self.edge_outer, pad[0], -self.edge_inner, pad[1])
-                view.vias("Metal3", -self.edge_outer, pad[0], -self.edge_inner, pad[1])
-            else:
+            elif device.gate == "GATE":
                 pad = placed.gate(view, side, (-self.stack_p_outer, -self.stack_p_inner))
                 view.rect("Metal4", -self.gate_outer, pad[0], -self.stack_p_inner, pad[1])
+            elif device.gate == "EN":
+                # leave EN itself to the common shapes, which run it edge to edge
+                placed.gate(view, side, (-self.stack_p_outer, -self.stack_p_inner), metal="Metal2")
+            elif device.gate == "VRECT" and side == "top" and row is self.plan[-1]:
+                # fill Metal1 from the gate bar up to the well tap, which is VRECT
+                pad = placed.gate(view, side, (-self.stack_p_outer, -self.stack_p_inner), metal="Metal1")
+                bar_low = (pad[0] + pad[1]) / 2 - 0.13
+                view.rect("Metal1", placed.x0, bar_low, placed.x1, self.tap_high)
+            else:
+                fail(f"{device.name} has its gate on {device.gate} at the {side}, which this floorplan cannot route")
 
         # place the hold-down switch on the buses of the bottom row, top aligned, gate stack inboard
         host = self.plan[0]
@@ -419,23 +411,24 @@ class Floorplan:
 
         # add n-taps between PMOS sources and pSD across PMOS drain gaps
         for lower, row in zip(self.plan, self.plan[1:]):
-            if row["device"].kind != "pmosHV" or lower["device"] is not row["device"]:
+            if row["device"].kind != "pmosHV" or lower["device"].kind != "pmosHV" or lower["top"] != row["bottom"]:
                 continue
-            x_outer = -(self.row_inner + max(lower["length"], row["length"]))
+            x_outer = min(lower["x0"], row["x0"])
+            x_inner = max(lower["x0"] + lower["length"], row["x0"] + row["length"])
             if row["tap_below"]:
                 tap_y = lower["y1"] + TAP_CLEAR
-                place.tap_strip(view, x_outer, tap_y, -self.row_inner, tap_y + TAP_HEIGHT)
-                view.vias("Metal1", x_outer, tap_y, -self.row_inner, tap_y + TAP_HEIGHT)
-                view.rect("Metal2", x_outer, tap_y, -self.row_inner, tap_y + TAP_HEIGHT)
-                view.vias("Metal2", x_outer, tap_y, -self.row_inner, tap_y + TAP_HEIGHT)
-            else:
-                view.rect("pSD", x_outer - 0.18, lower["y1"], -self.row_inner + 0.18, row["y0"])
+                place.tap_strip(view, x_outer, tap_y, x_inner, tap_y + TAP_HEIGHT)
+                view.vias("Metal1", x_outer, tap_y, x_inner, tap_y + TAP_HEIGHT)
+                view.rect("Metal2", x_outer, tap_y, x_inner, tap_y + TAP_HEIGHT)
+                view.vias("Metal2", x_outer, tap_y, x_inner, tap_y + TAP_HEIGHT)
+            elif row["bottom"] == "D":
+                view.rect("pSD", x_outer - 0.18, lower["y1"], x_inner + 0.18, row["y0"])
 
         # draw buses
         gate_keepout = [(-self.gate_outer - 0.3, -self.gate_inner + 0.3)]
         for bus in self.buses:
             members = bus["rows"]
-            x_inner = -self.row_inner
+            x_inner = max(row["x0"] + row["length"] for row in members)
             x_outer = min(row["x0"] for row in members)
             if any(row.get("switch", False) for row in members):
                 x_outer = min(x_outer, -self.switch_outer)
@@ -479,7 +472,7 @@ class Floorplan:
                 cuts = view.stacks("Metal3", "TopMetal1", x_outer, y0, x_inner, y1)
                 self.add_cuts(bus["net"], cuts)
             elif bus["net"] == "GATE":
-                view.rect("Metal3", -self.gate_outer, y0, x_outer + members[0]["length"], y1)
+                view.rect("Metal3", -self.gate_outer, y0, x_inner, y1)
                 view.vias("Metal3", -self.gate_outer, y0, -self.gate_inner, y1)
             else:
                 fail(f"bus net {bus['net']} has no route")
@@ -607,6 +600,15 @@ class Floorplan:
         self.report.append(f"hold-down switches {switch.fingers} x {switch.finger_width:.2f} um from x "
                            f"{self.switch_inner:.2f} to {self.switch_outer:.2f}, STOP on Metal2 at y {low:.2f} "
                            f"to {high:.2f}")
+
+        # run EN edge to edge on Metal2 through both reset gate stacks
+        low, high = self.enable
+        canvas.rect("Metal2", -self.half_width, low, self.half_width, high)
+        canvas.label("Metal2", "EN", -self.half_width, low, -self.half_width + 2.0, high)
+        reset, clamp = self.row_of("MR"), self.row_of("MC")
+        self.report.append(f"reset switches {reset['fingers']} x {reset['device'].finger_width:.2f} um at y "
+                           f"{reset['y0']:.2f}, EN on Metal2 at y {low:.2f} to {high:.2f}; clamps {clamp['fingers']} x "
+                           f"{clamp['device'].finger_width:.2f} um at y {clamp['y0']:.2f}, gates tied to the well tap")
 
         # draw supply stripes, joined at both cell edges
         for net, intervals in (("VRECT", self.supply), ("GND", self.ground)):

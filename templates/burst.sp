@@ -1,39 +1,38 @@
-* burst bench: the link under a hysteresis comparator on VRECT at a light load
+* burst bench: the link in bursts under an ideal window comparator on VRECT
 @TRANSFORMER@
+.param vhigh=@VHIGH@ vlow=@VLOW@
 VDD vdd 0 {vdd}
 Xosc vdd 0 en lp_p lp_n power_osc
 Xtx lp_p lp_n ls_p ls_n transformer
-Xrect ls_p ls_n vrect 0 stop rectifier
-ESTOP stop 0 vdd en 1
+Xrect ls_p ls_n vrect 0 stop en rectifier
 Xres vrect 0 reservoir
 VLOAD vrect load 0
 ILOAD load 0 {iload}
+.ic v(vrect)={vlow*vth + 0.05}
 
-* ideal window comparator, stop above V_H and restart below V_L, with the delay of the enable path
-RUP stop vdd 10k
-SWINDOW stop 0 vrect 0 window
-.model window sw vt={@VMID@*vth} vh={@VHALF@*vth} ron=10 roff=1g
-EDELAY en_ideal 0 stop 0 1
+* ideal window comparator, RUN low above V_H until VRECT falls below V_L
+RUP run vdd 10k
+SWINDOW run 0 vrect 0 window
+.model window sw vt={(vhigh + vlow)/2*vth} vh={(vhigh - vlow)/2*vth} ron=10 roff=1g
+
+* enable from RUN once started, with the delay of the enable path, and STOP its inverse
+VSTART start 0 PWL(0 0 @TEN@ 0 @TENRISE@ {vdd})
+BEN en_ideal 0 V = min(v(run), v(start))
 RDELAY en_ideal en @RDELAY@
 CDELAY en 0 @CDELAY@
-.ic v(vrect)={@VLOW@*vth + 0.05}
+ESTOP stop 0 vdd en 1
+@EDGE_SENSE@
 
 .control
+set num_threads=1
 tran @TSTEP@ @TSTOP@
 meas tran vrect_low min v(vrect) from=@TSETTLE@ to=@TSTOP@
 meas tran vrect_high max v(vrect) from=@TSETTLE@ to=@TSTOP@
 let vrect_min_v = vrect_low
 let vrect_max_v = vrect_high
+@EDGES@
 let hv_max_v = 0
 @HVMAX@
-let high = v(en) gt 1.65
-let last = length(high) - 1
-let before = length(high) - 2
-let upper = high[1,last]
-let lower = high[0,before]
-let step = upper - lower
-let rises = step gt 0.5
-let en_edges = mean(rises)*length(rises)
 print vrect_min_v
 print vrect_max_v
 print en_edges

@@ -14,6 +14,7 @@ VMID mid 0 @VMID@
 VDD vdd 0 @VDD@
 
 .control
+set num_threads=1
 op
 let n_ron = @VSMALL@/abs(i(vnr))
 let p_ron = @VSMALL@/abs(i(vpr))

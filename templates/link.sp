@@ -5,7 +5,7 @@ VEN en 0 PWL(0 0 @TEN@ 0 @TENRISE@ {vdd})
 Xosc vdd 0 en lp_p lp_n power_osc
 VPRIMARY lp_p lp_tx 0
 Xtx lp_tx lp_n ls_p ls_n transformer
-Xrect ls_p ls_n vrect 0 stop rectifier
+Xrect ls_p ls_n vrect 0 stop en rectifier
 VSTOP stop 0 0
 Xres vrect 0 reservoir
 VLOAD vrect load 0
@@ -13,6 +13,7 @@ ILOAD load 0 {iload}
 .ic v(vrect)={max(@VOC@ - @ROUT@*iload, 1.0)}
 
 .control
+set num_threads=1
 tran @TSTEP@ @TSTOP@
 let vdiff = v(lp_p) - v(lp_n)
 meas tran tfirst when vdiff=0 rise=1 td=@TMEASURE@

@@ -10,6 +10,7 @@ CLOAD ls_p ls_n @CLOAD@
 RREF ls_n 0 1meg
 
 .control
+set num_threads=1
 op
 let en_low_current_ua = -i(vdd)*1e6
 print en_low_current_ua

@@ -73,8 +73,46 @@ test osc-ngspice-missing {a missing ngspice is an error, not a pass} -body {
 } -returnCodes error -match glob -result {ngspice is not on PATH}
 
 test osc-ngspice-error {an ngspice deck that fails is an error} -body {
-    cunlink::ngspice::run "* bad deck\nX1 a b nosuchsubckt\n.tran 1n 10n\n.end\n" [file join $scratch bad]
-} -returnCodes error -match glob -result {ngspice*}
+    cunlink::ngspice::run "* bad deck\nX1 a b nosuchsubckt\n.control\nset num_threads=1\ntran 1n 10n\n.endc\n.end\n" [file join $scratch bad]
+} -returnCodes error -match glob -result {ngspice failed*}
+
+# Deck setup
+test osc-deck-threads {a deck that leaves ngspice its default threads is refused} -body {
+    cunlink::ngspice::run "* no thread line\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end\n" [file join $scratch threads]
+} -returnCodes error -match glob -result {the deck for * sets no single thread*}
+
+test osc-deck-thread-outside-control {a thread line outside the control section does not count} -body {
+    cunlink::ngspice::single_thread "* t\nset num_threads=1\n.control\nop\n.endc\n.end\n"
+} -result 0
+
+test osc-deck-kit-init {each run gets the kit's own .spiceinit beside its deck} -body {
+    set folder [file join $scratch init]
+    cunlink::ngspice::run "* t\nR1 a 0 1k\nV1 a 0 1\n.control\nset num_threads=1\nop\nprint v(a)\n.endc\n.end\n" $folder
+    set handle [open [file join $folder .spiceinit]]
+    set copied [read $handle]
+    close $handle
+    set handle [open [file join [cunlink::ngspice::kit_folder] .spiceinit]]
+    set kit [read $handle]
+    close $handle
+    expr {$copied eq $kit}
+} -result 1
+
+test osc-deck-wrong-kit-in-environment {a PDK naming another kit still gives the ihp-sg13g2 models} -body {
+    set saved [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]
+    set ::env(PDK) nokit
+    try {
+        set unit [cunlink::osc::unit_devices $defaults [file join $scratch nokit]]
+    } finally {
+        if {$saved eq ""} {
+            unset ::env(PDK)
+        } else {
+            set ::env(PDK) $saved
+        }
+    }
+    puts "    PDK=nokit: hv NMOS [format %.0f [dict get $unit n_ron]] ohm um, hv PMOS [format %.0f [dict get $unit p_ron]] ohm um"
+    list [expr {[dict get $unit n_ron] > 1000 && [dict get $unit n_ron] < 2000}] \
+        [expr {[dict get $unit p_ron] > 3500 && [dict get $unit p_ron] < 6000}]
+} -result {1 1}
 
 test osc-figures-missing {a figure that was not printed is an error} -body {
     cunlink::ngspice::figures "fosc_mhz = 400\n" {fosc_mhz hv_max_v}

@@ -71,6 +71,46 @@ test study-rectifier-sizes {the bridge, clamp, keeper and secondary capacitor fo
         [expr {abs($keeper/20e3 - 1.0) < 0.01}] [expr {abs($rf2/(1.4*400e6) - 1.0) < 0.02}]
 } -result {200.0 400.0 1 1 1}
 
+test study-rectifier-stop-devices {the gate reset switches sit on EN and the clamp is diode-connected to VRECT} -body {
+    set unit {n_ron 1436.0 p_ron 4708.0 n_cgg 1.37e-15 n_cgdol 0.33e-15 n_cjd 0.13e-15 p_cgg 1.26e-15 p_cgdol 0.3e-15 p_cjd 0.1e-15}
+    set rect [cunlink::rect::size $defaults $unit 8 400e6]
+    set found {}
+    foreach device [dict get $rect devices] {
+        dict set found [dict get $device name] [dict get $device nets]
+    }
+    list [dict get $rect pins] [dict get $found MRA] [dict get $found MRB] [dict get $found MCA g] [dict get $found MCB g]
+} -result {{LS_P LS_N VRECT GND STOP EN} {d GPA g EN s VRECT b VRECT} {d GPB g EN s VRECT b VRECT} VRECT VRECT}
+
+test study-rectifier-earlier-clamp {the clamp of the earlier rectifier is gated by its own drain} -body {
+    set unit {n_ron 1436.0 p_ron 4708.0 n_cgg 1.37e-15 n_cgdol 0.33e-15 n_cjd 0.13e-15 p_cgg 1.26e-15 p_cgdol 0.3e-15 p_cjd 0.1e-15}
+    set rect [cunlink::rect::size $defaults $unit 8 400e6 {clamp_form drain reset_width 0}]
+    set names {}
+    set gates {}
+    foreach device [dict get $rect devices] {
+        lappend names [dict get $device name]
+        if {[string match MC? [dict get $device name]]} {
+            lappend gates [dict get $device nets g]
+        }
+    }
+    list [expr {"MRA" in $names}] $gates
+} -result {0 {LS_P LS_N}}
+
+test study-rectifier-unknown-option {an unknown rectifier option is an error} -body {
+    set unit {n_ron 1436.0 p_ron 4708.0 n_cgg 1.37e-15 n_cgdol 0.33e-15 n_cjd 0.13e-15 p_cgg 1.26e-15 p_cgdol 0.3e-15 p_cjd 0.1e-15}
+    cunlink::rect::size $defaults $unit 8 400e6 {coupling 1e-12}
+} -returnCodes error -result {unknown rectifier option 'coupling'}
+
+test study-rectifier-clamp-form {a clamp form other than diode or drain is an error} -body {
+    set unit {n_ron 1436.0 p_ron 4708.0 n_cgg 1.37e-15 n_cgdol 0.33e-15 n_cjd 0.13e-15 p_cgg 1.26e-15 p_cgdol 0.3e-15 p_cjd 0.1e-15}
+    cunlink::rect::size $defaults $unit 8 400e6 {clamp_form gate}
+} -returnCodes error -result {rectifier clamp_form must be diode or drain, not 'gate'}
+
+test study-multiplicity-missing {a sizing summary without the rectifier is an error} -body {
+    set folder [file join $scratch old_sizing]
+    cunlink::write_file [file join $folder sizing.tcl] "power_osc {fosc_estimate 4e8}\n"
+    cunlink::study::multiplicity $folder
+} -returnCodes error -match glob -result {*holds no rectifier multiplicity, so run cunlink size again}
+
 test study-rectifier-too-small {a secondary that the devices alone overfill is an error} -body {
     set unit {n_ron 1436.0 p_ron 4708.0 n_cgg 1.37e-15 n_cgdol 0.33e-15 n_cjd 0.13e-15 p_cgg 1.26e-15 p_cgdol 0.3e-15 p_cjd 0.1e-15}
     cunlink::rect::size $defaults $unit 200 400e6
@@ -83,13 +123,13 @@ test study-reservoir {the reservoir holds 120 pF within 1%} -body {
 
 # Parallel runner failures
 test study-run-many-failure {a failed run among several stops the study} -body {
-    set good "* good\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end\n"
-    set bad "* bad\nX1 a b nosuchsubckt\n.control\nop\n.endc\n.end\n"
+    set good "* good\nR1 a 0 1k\nV1 a 0 1\n.control\nset num_threads=1\nop\nprint v(a)\n.endc\n.end\n"
+    set bad "* bad\nX1 a b nosuchsubckt\n.control\nset num_threads=1\nop\n.endc\n.end\n"
     cunlink::ngspice::run_many [list [list good $good [file join $scratch good]] [list bad $bad [file join $scratch bad]]] 2
 } -returnCodes error -match glob -result {ngspice*}
 
 test study-run-many-outputs {every run of several comes back under its name} -body {
-    set deck "* good\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    set deck "* good\nR1 a 0 1k\nV1 a 0 1\n.control\nset num_threads=1\nop\nprint v(a)\n.endc\n.end\n"
     set outputs [cunlink::ngspice::run_many [list [list one $deck [file join $scratch one]] [list two $deck [file join $scratch two]]] 2]
     lsort [dict keys $outputs]
 } -result {one two}

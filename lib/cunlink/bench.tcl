@@ -24,7 +24,7 @@ proc cunlink::bench::difference {a b} {
 }
 
 # Write control lines that hold the largest hv MOS terminal voltage
-proc cunlink::bench::hv_lines {devices portmap instance {mask ""}} {
+proc cunlink::bench::hv_lines {devices portmap instance {mask ""} {result hv_max_v}} {
     set pairs {}
     foreach device $devices {
         lassign $device name model d g s b
@@ -54,8 +54,8 @@ proc cunlink::bench::hv_lines {devices portmap instance {mask ""}} {
         } else {
             lappend lines "let terminal = vecmax(abs([difference $a $c])*$mask)"
         }
-        lappend lines "if terminal > hv_max_v"
-        lappend lines "  let hv_max_v = terminal"
+        lappend lines "if terminal > $result"
+        lappend lines "  let $result = terminal"
         lappend lines "end"
     }
     return [join $lines \n]
@@ -74,6 +74,22 @@ proc cunlink::bench::osc {spec cell} {
         HVMAX [hv_lines [cunlink::netlist::hv_devices $cell] $portmap xdut]]]
 }
 
+# Set deck parameters just before the control section, where they override the deck's own
+proc cunlink::bench::with_params {deck params} {
+    set lines {}
+    dict for {name value} $params {
+        lappend lines ".param $name=$value"
+    }
+    if {![llength $lines]} {
+        return $deck
+    }
+    set at [string first "\n.control\n" $deck]
+    if {$at < 0} {
+        return -code error -errorcode {CUNLINK BENCH} "the deck has no control section to set parameters before"
+    }
+    return "[string range $deck 0 $at][join $lines \n][string range $deck $at end]"
+}
+
 # Make a signoff deck runnable alone: models, supply and cells after the title
 proc cunlink::bench::standalone {deck corner vdd netlists} {
     set lines [split $deck \n]
@@ -84,4 +100,27 @@ proc cunlink::bench::standalone {deck corner vdd netlists} {
         close $handle
     }
     return [join [concat $head [lrange $lines 1 end]] \n]
+}
+
+# Write an ideal sense whose output flips only on a full swing of a node
+#
+# The switch closes above 90% of VDD and opens below 10%, so chatter around
+# a threshold leaves its output alone. It senses the node without loading it.
+proc cunlink::bench::edge_sense {node} {
+    return [join [list \
+        "RSWING swing vdd 1meg" \
+        "SSWING swing 0 $node 0 fullswing" \
+        ".model fullswing sw vt={0.5*vdd} vh={0.4*vdd} ron=1 roff=1e12"] \n]
+}
+
+# Write control lines that count the flips of the full-swing sense after a time
+proc cunlink::bench::edge_count {from} {
+    return [join [list \
+        "let swing_low = v(swing) lt 0.5*mean(v(vdd))" \
+        "let swing_last = length(swing_low) - 1" \
+        "let swing_before = length(swing_low) - 2" \
+        "let swing_step = abs(swing_low\[1,swing_last\] - swing_low\[0,swing_before\])" \
+        "let swing_late = time\[1,swing_last\] ge [format %g $from]" \
+        "let swing_flips = swing_step*swing_late" \
+        "let en_edges = mean(swing_flips)*length(swing_flips)"] \n]
 }

@@ -66,6 +66,7 @@ proc cunlink::check::grid_deck {spec} {
         "RRECT sec 0 {rload}" \
         "CRECT sec 0 {cload}" \
         ".control" \
+        "set num_threads=1" \
         "foreach r $resistors" \
         "foreach c $capacitors" \
         "alterparam rload = \$r" \
@@ -136,6 +137,7 @@ proc cunlink::check::zparam_deck {spec freq} {
         "IS 0 s2 DC 0 AC 1" \
         "XB p2 0 s2 0 transformer" \
         ".control" \
+        "set num_threads=1" \
         "ac lin 1 [format %g $freq] [format %g $freq]" \
         "let z11r = real(v(p1))" \
         "let z11i = imag(v(p1))" \
@@ -269,7 +271,7 @@ proc cunlink::check::dc_deck {spec currents} {
         incr index
         lappend lines "I$index 0 p$index DC [format %g $current]" "X$index p$index 0 s$index 0 transformer" "R$index s$index 0 1meg"
     }
-    lappend lines ".control" "op"
+    lappend lines ".control" "set num_threads=1" "op"
     for {set i 1} {$i <= $index} {incr i} {
         lappend lines "let pdc$i = v(p$i)*[format %g [lindex $currents [expr {$i - 1}]]]" "print pdc$i"
     }

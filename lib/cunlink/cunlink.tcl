@@ -110,6 +110,7 @@ proc cunlink::cmd_size {spec build options} {
         benches/link.sp [link::bench $spec $osc $rect [dict get $design voc] [dict get $design rout]] \
         benches/idle.sp [link::idle_bench $spec $osc $rect] \
         benches/burst.sp [link::burst_bench $spec $osc $rect] \
+        window.toml [link::window_rows [dict get $reservoir capacitance]] \
         sizing.md [sizing_note $spec $cells]]
     foreach cell $cells {
         set name [dict get $cell cell]
@@ -119,7 +120,7 @@ proc cunlink::cmd_size {spec build options} {
     }
 
     # Write the summary last, because make takes it as the mark of a whole sizing
-    dict set files sizing.tcl "power_osc {fosc_estimate [format %.6g [dict get $osc fosc_estimate]] ctank [format %.6g [dict get $osc ctank]] cdev [format %.6g [dict get $osc cdev]]}\n"
+    dict set files sizing.tcl "power_osc {fosc_estimate [format %.6g [dict get $osc fosc_estimate]] ctank [format %.6g [dict get $osc ctank]] cdev [format %.6g [dict get $osc cdev]]}\nrectifier {multiplicity [dict get $rect multiplicity]}\n"
     dict for {name text} $files {
         write_file [file join $build $name] $text
         puts "cunlink: wrote [file join $build $name]"
@@ -145,7 +146,9 @@ proc cunlink::cmd_layout {spec build options} {
         file delete $gds
         set script [file join $root layout $cell.py]
         if {[catch {exec klayout -zz -r $script -rd sizes=$sizes -rd gds=$gds 2>@1} output]} {
-            fail "layout of $cell failed: [lindex [split [string trim $output] \n] end]"
+            # Tcl adds its own line after the script's message, so report the script's
+            set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] "child process exited abnormally"]
+            fail "layout of $cell failed: [lindex $lines end]"
         }
         if {![file exists $gds]} {
             fail "klayout wrote no $gds"

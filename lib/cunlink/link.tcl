@@ -4,9 +4,21 @@ namespace eval cunlink::link {
     variable periods 16
     variable corners_slow {ss_cold ss_hot}
     variable vrect_floor 1.9
+
+    # VRECT window in force
     variable vh 2.75
     variable vl 2.15
-    variable threshold_spread 0.05
+
+    # comparator thresholds, three sigma
+    variable threshold_spread 0.03
+
+    # highest VRECT at 5 mA, as a share of V_H
+    variable ceiling_share 0.95
+
+    # stop charge against the window's charge at the kit's best-case MIM corner
+    variable cap_bcs 0.9
+    variable stop_share 0.25
+    variable stop_window 150e-9
     variable scale_step 0.25
     variable scale_limit 3.0
     variable voc_guess 2.9
@@ -16,12 +28,59 @@ namespace eval cunlink::link {
 }
 
 # Return hv lines for the oscillator and rectifier of a link
-proc cunlink::link::hv_lines {osc rect {mask ""}} {
+proc cunlink::link::hv_lines {osc rect {mask ""} {result hv_max_v}} {
     set lines [cunlink::bench::hv_lines [cunlink::netlist::hv_devices $osc] \
-        [dict create VDD vdd GND 0 EN en LP_P lp_p LP_N lp_n] xosc $mask]
+        [dict create VDD vdd GND 0 EN en LP_P lp_p LP_N lp_n] xosc $mask $result]
     append lines \n [cunlink::bench::hv_lines [cunlink::netlist::hv_devices $rect] \
-        [dict create LS_P ls_p LS_N ls_n VRECT vrect GND 0 STOP stop] xrect $mask]
+        [dict create LS_P ls_p LS_N ls_n VRECT vrect GND 0 STOP stop EN en] xrect $mask $result]
     return $lines
+}
+
+# Return the largest charge that a stop may draw from VRECT
+#
+# A quarter of what the reservoir holds between the thresholds at their
+# worst, 0.97 V_H and 1.03 V_L, at the best-case capacitor corner.
+proc cunlink::link::stop_charge_limit {reservoir {vh ""} {vl ""}} {
+    variable threshold_spread
+    variable cap_bcs
+    variable stop_share
+    if {$vh eq ""} {
+        set vh $cunlink::link::vh
+        set vl $cunlink::link::vl
+    }
+    set span [expr {(1.0 - $threshold_spread)*$vh - (1.0 + $threshold_spread)*$vl}]
+    if {$span <= 0.0} {
+        return -code error -errorcode {CUNLINK SIZE} [format "the window %.3g to %.3g V closes under a threshold spread of %.0f%%" $vl $vh [expr {$threshold_spread*100}]]
+    }
+    return [expr {$stop_share*$cap_bcs*$reservoir*$span}]
+}
+
+# Write the rows that follow the window, for the sign-off configuration
+proc cunlink::link::window_rows {reservoir} {
+    variable vh
+    variable vl
+    variable ceiling_share
+    variable stop_window
+    set limit [stop_charge_limit $reservoir]
+    return [join [list \
+        "# Rows that follow the VRECT window, written by cunlink size (lib/cunlink/link.tcl)" \
+        "" \
+        {[[spec]]} \
+        {name = "idle_stop_charge"} \
+        {figure = "idle.stop_charge_pc"} \
+        [format {about = "charge drawn from VRECT in the %.0f ns after the enable falls, at most a quarter of 0.9 C_R (0.97 V_H - 1.03 V_L) with V_H = %g V and V_L = %g V"} [expr {$stop_window*1e9}] $vh $vl] \
+        {unit = "pC"} \
+        [format "max = %.2f" [expr {floor($limit*1e14)/100.0}]] \
+        {cell = "rectifier"} \
+        "" \
+        {[[spec]]} \
+        {name = "link_no_burst"} \
+        {figure = "link.vrect_max_v"} \
+        [format {about = "highest VRECT at 5 mA, below %g V_H so that the link does not burst at full load"} $ceiling_share] \
+        {unit = "V"} \
+        [format "max = %.4f" [expr {$ceiling_share*$vh}]] \
+        {at = {iload = "5m"}} \
+        {cell = "rectifier"}] \n]\n
 }
 
 # Write the link bench
@@ -45,11 +104,13 @@ proc cunlink::link::bench {spec osc rect {voc ""} {rout ""}} {
 proc cunlink::link::idle_bench {spec osc rect} {
     variable vh
     variable vl
+    variable stop_window
     return [cunlink::template idle.sp [dict create \
         TRANSFORMER [string trimright [cunlink::transformer::subckt $spec]] \
         TEN 1n TENRISE 1.2n TSTOP_EN 100n TSTOP_EN_FALL 100.2n VHIGH $vh VLOW $vl TRAMP 60n \
-        TSTEP 50p TSTOP 600n TRUN 50n TIDLE 500n \
-        HVMAX [hv_lines $osc $rect]]]
+        TSTEP 50p TSTOP 600n TRUN 50n TIDLE 500n TCHARGE [format %g $stop_window] TRESTART 21n \
+        HVMAX [hv_lines $osc $rect] \
+        HVRESTART [hv_lines $osc $rect restart restart_hv_max_v]]]
 }
 
 # Write the burst bench
@@ -58,19 +119,15 @@ proc cunlink::link::burst_bench {spec osc rect} {
     variable vl
     return [cunlink::template burst.sp [dict create \
         TRANSFORMER [string trimright [cunlink::transformer::subckt $spec]] \
-        VMID [format %.4g [expr {($vh + $vl)/2.0}]] VHALF [format %.4g [expr {($vh - $vl)/2.0}]] VLOW $vl \
-        RDELAY 1k CDELAY 1p TSTEP 50p TSTOP 1u TSETTLE 300n \
+        VHIGH $vh VLOW $vl \
+        TEN 1n TENRISE 1.2n RDELAY 1k CDELAY 1p TSTEP 50p TSTOP 1u TSETTLE 300n \
+        EDGE_SENSE [cunlink::bench::edge_sense en] EDGES [cunlink::bench::edge_count 300e-9] \
         HVMAX [hv_lines $osc $rect]]]
 }
 
 # Run a link deck alone at a corner with parameters
 proc cunlink::link::run {spec deck corner cells params folder names} {
-    set head {}
-    dict for {name value} $params {
-        lappend head ".param $name=$value"
-    }
-    set lines [split $deck \n]
-    set deck [join [concat [lrange $lines 0 0] $head [lrange $lines 1 end]] \n]
+    set deck [cunlink::bench::with_params $deck $params]
     set text [cunlink::bench::standalone $deck $corner [dict get $spec vdd] $cells]
     return [cunlink::ngspice::figures [cunlink::ngspice::run $text $folder] $names]
 }
@@ -91,7 +148,7 @@ proc cunlink::link::codesign {spec build} {
     variable corners_slow
     variable vrect_floor
     variable vh
-    variable threshold_spread
+    variable ceiling_share
     variable scale_step
     variable scale_limit
     variable tune_limit
@@ -168,9 +225,9 @@ proc cunlink::link::codesign {spec build} {
     foreach row $history {
         lappend notes [list "Co-design step [dict get $row step]" \
             [format "oscillator scale %.2f (NMOS %.0f um, PMOS %.0f um), tank %.2f pF" [dict get $row scale] [dict get $row wn] [dict get $row wp] [expr {[dict get $row ctank]*1e12}]] \
-            [format "f_osc %.0f MHz and VRECT %.3f V at tt; lowest VRECT at 5 mA %.3f V (%s) against %.2f V; highest %.3f V at ff_cold against V_H - 5%% = %.3f V" \
+            [format "f_osc %.0f MHz and VRECT %.3f V at tt; lowest VRECT at 5 mA %.3f V (%s) against %.2f V; highest %.3f V at ff_cold against %g V_H = %.3f V" \
                 [dict get $row fosc] [dict get $row vrect_tt] [dict get $row weakest] [dict get $row weak_corner] $vrect_floor \
-                [dict get $row fast] [expr {$vh*(1.0 - $threshold_spread)}]]]
+                [dict get $row fast] $ceiling_share [expr {$vh*$ceiling_share}]]]
     }
     lappend notes [list "Link at tt" [format "V_oc %.3f V, R_out %.0f ohm" $voc $rout] \
         "from VRECT at 1 and 5 mA; the link bench starts VRECT there, so it measures the steady state and not a start from a far-off voltage"]

@@ -2,6 +2,10 @@
 
 namespace eval cunlink::ngspice {
     variable program ngspice
+
+    # The kit's .spiceinit finds its OSDI models through PDK, which the
+    # environment may set to another kit, so every run sets it here.
+    variable kit ihp-sg13g2
 }
 
 # Return the kit folder of the ngspice models
@@ -9,7 +13,8 @@ proc cunlink::ngspice::kit_folder {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         return -code error -errorcode {CUNLINK NGSPICE} "PDK_ROOT is not set, so the ihp-sg13g2 models can't be found"
     }
-    set folder [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    variable kit
+    set folder [file join $::env(PDK_ROOT) $kit libs.tech ngspice]
     if {![file isdirectory $folder]} {
         return -code error -errorcode {CUNLINK NGSPICE} "no ihp-sg13g2 ngspice models under $folder"
     }
@@ -37,20 +42,36 @@ proc cunlink::ngspice::models {corner} {
         ".temp $temp"] \n]
 }
 
-# Write a deck and its init file into a folder
+# Write a deck beside a copy of the kit's init file
 proc cunlink::ngspice::prepare {deck folder} {
-    file mkdir $folder
-    set osdi [file join [kit_folder] osdi]
-    set init [open [file join $folder .spiceinit] w]
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $init "osdi '[file join $osdi $model.osdi]'"
+    if {![single_thread $deck]} {
+        return -code error -errorcode {CUNLINK NGSPICE} "the deck for $folder sets no single thread (set num_threads=1 in its .control section)"
     }
-    puts $init "set num_threads=1"
-    puts $init "set numdgt=12"
-    close $init
+    set init [file join [kit_folder] .spiceinit]
+    if {![file readable $init]} {
+        return -code error -errorcode {CUNLINK NGSPICE} "the kit's $init can't be read"
+    }
+    file mkdir $folder
+    file copy -force $init [file join $folder .spiceinit]
     set out [open [file join $folder deck.sp] w]
     puts -nonewline $out $deck
     close $out
+}
+
+# Tell whether a deck's control section asks for one thread
+proc cunlink::ngspice::single_thread {deck} {
+    set inside 0
+    foreach line [split $deck \n] {
+        set line [string tolower [string trim $line]]
+        if {$line eq ".control"} {
+            set inside 1
+        } elseif {$line eq ".endc"} {
+            set inside 0
+        } elseif {$inside && [regexp {^set\s+num_threads\s*=\s*1$} $line]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Read back a finished run and return its output
@@ -80,6 +101,7 @@ proc cunlink::ngspice::finish {folder} {
 # Run a deck in its own folder and return what ngspice printed
 proc cunlink::ngspice::run {deck folder} {
     variable program
+    variable kit
     if {[auto_execok $program] eq ""} {
         return -code error -errorcode {CUNLINK NGSPICE} "ngspice is not on PATH"
     }
@@ -89,7 +111,7 @@ proc cunlink::ngspice::run {deck folder} {
     set here [pwd]
     cd $folder
     try {
-        set status [catch {exec $program -b deck.sp > ngspice.log 2> ngspice.err} message]
+        set status [catch {exec env PDK=$kit $program -b deck.sp > ngspice.log 2> ngspice.err} message]
     } finally {
         cd $here
     }
@@ -136,6 +158,7 @@ proc cunlink::ngspice::figures {output names} {
 # Run several decks at once, each in its own folder, and return their outputs
 proc cunlink::ngspice::run_many {jobs width} {
     variable program
+    variable kit
     if {[auto_execok $program] eq ""} {
         return -code error -errorcode {CUNLINK NGSPICE} "ngspice is not on PATH"
     }
@@ -148,7 +171,7 @@ proc cunlink::ngspice::run_many {jobs width} {
             lassign $job name deck folder
             prepare $deck $folder
             file delete [file join $folder status]
-            exec sh -c "cd '$folder' && $program -b deck.sp > ngspice.log 2> ngspice.err; echo \$? > status" &
+            exec sh -c "cd '$folder' && PDK=$kit $program -b deck.sp > ngspice.log 2> ngspice.err; echo \$? > status" &
             lappend running $job
         }
         after 200

@@ -4,8 +4,9 @@ namespace eval cunlink::rect {
     # rectifier unit cell
     variable unit_n 25.0
     variable unit_p 50.0
-    variable unit_coupling 0.375e-12
-    variable clamp_share 0.1
+    variable unit_coupling 0.125e-12
+    variable clamp_share 0.3
+    variable clamp_form diode
     variable switch_share 0.1
 
     # gate keeper to VRECT
@@ -18,6 +19,9 @@ namespace eval cunlink::rect {
 
     # secondary hold-down while the link is stopped
     variable hold_width 10.0
+
+    # gate reset to VRECT while the link is stopped
+    variable reset_width 120.0
 
     variable vrect_target 2.3
     variable reservoir 120e-12
@@ -32,17 +36,33 @@ proc cunlink::rect::input_resistance {spec} {
 }
 
 # Size the rectifier from a multiplicity
-proc cunlink::rect::size {spec unit multiplicity fosc} {
+#
+# The options unit_coupling, clamp_share, clamp_form (diode or drain) and
+# reset_width (0 for none) replace the defaults, so the link study can
+# rebuild the rectifiers that were tried before this one.
+proc cunlink::rect::size {spec unit multiplicity fosc {options {}}} {
     variable unit_n
     variable unit_p
-    variable unit_coupling
-    variable clamp_share
     variable keeper
     variable rppd_sheet
     variable rppd_width
     variable rf2_margin
     set finger $cunlink::osc::finger
     set notes {}
+    set choice [dict create]
+    foreach name {unit_coupling clamp_share clamp_form reset_width} {
+        dict set choice $name [set [namespace current]::$name]
+    }
+    dict for {name value} $options {
+        if {![dict exists $choice $name]} {
+            return -code error -errorcode {CUNLINK SIZE} "unknown rectifier option '$name'"
+        }
+        dict set choice $name $value
+    }
+    dict with choice {}
+    if {$clamp_form ni {diode drain}} {
+        return -code error -errorcode {CUNLINK SIZE} "rectifier clamp_form must be diode or drain, not '$clamp_form'"
+    }
 
     set wn [expr {$multiplicity*$unit_n}]
     set wp [expr {$multiplicity*$unit_p}]
@@ -59,9 +79,10 @@ proc cunlink::rect::size {spec unit multiplicity fosc} {
     set clamp [expr {max(2, [cunlink::osc::fingers [expr {$clamp_share*$wp}]])}]
     set length [expr {round($keeper*$rppd_width/$rppd_sheet*10.0)/10.0}]
     lappend notes [list "Gate coupling" [format "%.2f pF (%.2f um plate) each side" [expr {[cunlink::osc::cmim_capacitance $side $side]*1e12}] $side] \
-        "about six times the PMOS gate capacitance, so most of the opposite node's swing reaches the gate"]
-    lappend notes [list "Gate clamp PMOS" [format "%.0f um (%d x %.0f um)" [expr {$clamp*$finger}] $clamp $finger] \
-        "ties the PMOS gate to VRECT while its own drain is low, so the coupled gate stays near VRECT; at 2.5% of the PMOS width the gate rose 0.5 V above VRECT and hv_max_v reached 3.9 V, and at 20% VRECT at 5 mA rose to 2.74 V at ff_cold, closing the window"]
+        "about twice the PMOS gate capacitance; every stop resets it to VRECT from VRECT, so it is kept as small as the link bench at ff_cold allows without the secondary swinging past 3.6 V"]
+    lappend notes [list "Gate clamp PMOS" [format "%.0f um (%d x %.0f um), %s" [expr {$clamp*$finger}] $clamp $finger \
+            [expr {$clamp_form eq "diode" ? "gate at VRECT" : "gate on its own drain"}]] \
+        "holds the coupled gate within about a threshold of VRECT from the first cycle after a start, whatever the drains do; the earlier clamp gated by its own drain let the gate ride up with the secondary and the NMOS pair see 3.8 V at ff_cold with a 1 pF coupling"]
     lappend notes [list "Gate keeper rppd" [format "%.0f kohm (%.1f x %.1f um)" [expr {$keeper/1e3}] $rppd_width $length] \
         "holds both gates at VRECT while the link is stopped, so the undriven bridge does not conduct"]
 
@@ -77,13 +98,14 @@ proc cunlink::rect::size {spec unit multiplicity fosc} {
     lappend notes [list "Secondary capacitor" [format "%.2f pF (2 x %d plates of %.2f um)" [expr {$csec*1e12}] $count $plate] \
         [format "with %.2f pF of devices it puts f_RF2 at %.1f times f_osc, the largest capacitance (least R_S loss) that keeps the primary inductive" [expr {$cdev*1e12}] $rf2_margin]]
 
+    set clamp_gate [expr {$clamp_form eq "diode" ? {VRECT VRECT} : {LS_P LS_N}}]
     set mos [list \
         [cunlink::osc::device MNA sg13_hv_nmos $wn $cunlink::osc::length_n $ng_n LS_P LS_N GND GND] \
         [cunlink::osc::device MNB sg13_hv_nmos $wn $cunlink::osc::length_n $ng_n LS_N LS_P GND GND] \
         [cunlink::osc::device MPA sg13_hv_pmos $wp $cunlink::osc::length_p $ng_p LS_P GPA VRECT VRECT] \
         [cunlink::osc::device MPB sg13_hv_pmos $wp $cunlink::osc::length_p $ng_p LS_N GPB VRECT VRECT] \
-        [cunlink::osc::device MCA sg13_hv_pmos [expr {$clamp*$finger}] $cunlink::osc::length_p $clamp GPA LS_P VRECT VRECT] \
-        [cunlink::osc::device MCB sg13_hv_pmos [expr {$clamp*$finger}] $cunlink::osc::length_p $clamp GPB LS_N VRECT VRECT]]
+        [cunlink::osc::device MCA sg13_hv_pmos [expr {$clamp*$finger}] $cunlink::osc::length_p $clamp GPA [lindex $clamp_gate 0] VRECT VRECT] \
+        [cunlink::osc::device MCB sg13_hv_pmos [expr {$clamp*$finger}] $cunlink::osc::length_p $clamp GPB [lindex $clamp_gate 1] VRECT VRECT]]
     variable hold_width
     set ng_h [cunlink::osc::fingers $hold_width]
     lappend mos \
@@ -91,6 +113,16 @@ proc cunlink::rect::size {spec unit multiplicity fosc} {
         [cunlink::osc::device MSB sg13_hv_nmos [expr {$ng_h*$finger}] $cunlink::osc::length_n $ng_h LS_N STOP GND GND]
     lappend notes [list "Secondary hold-down" [format "2 x %.0f um NMOS (%d x %.0f um) on STOP" [expr {$ng_h*$finger}] $ng_h $finger] \
         "holds LS_P and LS_N at GND while the link is stopped (STOP high, the inverse of the enable in the VDD domain); without it the undriven bridge oscillated on its own from VRECT at ff_hot in the extracted idle bench and drew 8.3 mA"]
+
+    # gate reset switches on the enable
+    set ng_r [expr {$reset_width > 0 ? [cunlink::osc::fingers $reset_width] : 0}]
+    if {$ng_r} {
+        lappend mos \
+            [cunlink::osc::device MRA sg13_hv_pmos [expr {$ng_r*$finger}] $cunlink::osc::length_p $ng_r GPA EN VRECT VRECT] \
+            [cunlink::osc::device MRB sg13_hv_pmos [expr {$ng_r*$finger}] $cunlink::osc::length_p $ng_r GPB EN VRECT VRECT]
+        lappend notes [list "Gate reset PMOS" [format "2 x %.0f um PMOS (%d x %.0f um) on EN" [expr {$ng_r*$finger}] $ng_r $finger] \
+            "pull both bridge PMOS gates to VRECT as soon as EN falls, so the bridge stops conducting from VRECT into the ringing secondary; wide enough to hold a gate within about 0.3 V of VRECT against the current that the coupling capacitor carries from the ringing secondary, and held off by EN at VDD while the gates ride up to a clamp drop above VRECT"]
+    }
     set passives [list \
         [dict create name CCA model cap_cmim w $side l $side m 1 nets [dict create plus GPA minus LS_N]] \
         [dict create name CCB model cap_cmim w $side l $side m 1 nets [dict create plus GPB minus LS_P]] \
@@ -98,7 +130,7 @@ proc cunlink::rect::size {spec unit multiplicity fosc} {
         [dict create name RB model rppd w $rppd_width l $length b 0 m 1 nets [dict create plus GPB minus VRECT bulk GND]] \
         [dict create name CS1 model cap_cmim w $plate l $plate m $count nets [dict create plus LS_P minus LS_N]] \
         [dict create name CS2 model cap_cmim w $plate l $plate m $count nets [dict create plus LS_N minus LS_P]]]
-    return [dict create cell rectifier pins {LS_P LS_N VRECT GND STOP} devices [concat $mos $passives] notes $notes \
+    return [dict create cell rectifier pins {LS_P LS_N VRECT GND STOP EN} devices [concat $mos $passives] notes $notes \
         multiplicity $multiplicity rrect $rrect crect [expr {$csec + $cdev}]]
 }
 

@@ -1,0 +1,173 @@
+# Link bench tests
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require cunlink
+
+source [file join $root tests helpers.tcl]
+set scratch [makeDirectory bench_scratch]
+
+proc close_to {value expected {tolerance 1e-6}} {
+    expr {abs($value - $expected) <= $tolerance*abs($expected)}
+}
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Full-swing edge count on a made-up enable
+#   after 10 ns: 0.32 V is below 10% of 3.3 V and 2.98 V above 90%, while
+#   1.0, 0.34, 2.0 and 2.96 V stay inside the band, so three edges count
+test bench-edges-full-swing {only passes from below 10% to above 90% of VDD count, and back} -body {
+    set pwl "0 0 1n 0 2n 3.3 12n 3.3 13n 1.0 14n 3.3 15n 0.32 16n 2.96 17n 0.1 18n 2.98 19n 2.0 20n 3.0 21n 0.34 22n 3.3 23n 0.0"
+    set deck "* edges\n.param vdd=3.3\nVDD vdd 0 {vdd}\nVEN en 0 PWL($pwl)\n[cunlink::bench::edge_sense en]\n.control\nset num_threads=1\ntran 0.01n 24n\n[cunlink::bench::edge_count 10e-9]\nprint en_edges\n.endc\n.end\n"
+    set output [cunlink::ngspice::run $deck [file join $scratch edges]]
+    dict get [cunlink::ngspice::figures $output en_edges] en_edges
+} -result 3.0
+
+test bench-edges-chatter {chatter around the middle of the swing counts nothing} -body {
+    set pwl "0 0 1n 0 2n 3.3 12n 3.3 13n 1.2 14n 2.9 15n 0.4 16n 2.9 17n 0.4 18n 2.1"
+    set deck "* chatter\n.param vdd=3.3\nVDD vdd 0 {vdd}\nVEN en 0 PWL($pwl)\n[cunlink::bench::edge_sense en]\n.control\nset num_threads=1\ntran 0.01n 20n\n[cunlink::bench::edge_count 10e-9]\nprint en_edges\n.endc\n.end\n"
+    set output [cunlink::ngspice::run $deck [file join $scratch chatter]]
+    dict get [cunlink::ngspice::figures $output en_edges] en_edges
+} -result 0.0
+
+# Parameters set by the study and the tests
+test bench-params-value {a parameter set after the deck's own is the one simulated} -body {
+    set deck "* t\n.param a=1\nV1 x 0 {a}\nR1 x 0 1k\n.control\nset num_threads=1\nop\nlet vx = v(x)\nprint vx\n.endc\n.end\n"
+    set output [cunlink::ngspice::run [cunlink::bench::with_params $deck {a 2}] [file join $scratch params_value]]
+    dict get [cunlink::ngspice::figures $output vx] vx
+} -result 2.0
+
+test bench-params-no-control {a deck without a control section can't take parameters} -body {
+    cunlink::bench::with_params "* t\nR1 a 0 1k\n.end\n" {a 2}
+} -returnCodes error -result {the deck has no control section to set parameters before}
+
+# Stop-charge limit against the arithmetic of the window
+#   0.25 x 0.9 x 120 pF x (0.97 x 2.75 - 1.03 x 2.15) = 0.25 x 108 pF x 0.453 V = 12.231 pC
+#   0.25 x 0.9 x 120 pF x (0.97 x 2.35 - 1.03 x 2.05) = 0.25 x 108 pF x 0.168 V = 4.536 pC
+test bench-stop-limit-hand {the stop-charge limit of both windows of the plan} -body {
+    list [format %.3f [expr {[cunlink::link::stop_charge_limit 120e-12 2.75 2.15]*1e12}]] \
+        [format %.3f [expr {[cunlink::link::stop_charge_limit 120e-12 2.35 2.05]*1e12}]]
+} -result {12.231 4.536}
+
+test bench-stop-limit-thresholds-order {swapping V_H and V_L is an error, not a negative limit} -body {
+    cunlink::link::stop_charge_limit 120e-12 2.15 2.75
+} -returnCodes error -match glob -result {the window 2.75 to 2.15 V closes*}
+
+test bench-stop-limit-closed {a window narrower than the threshold spread is an error} -body {
+    cunlink::link::stop_charge_limit 120e-12 2.2 2.1
+} -returnCodes error -match glob -result {the window 2.1 to 2.2 V closes under a threshold spread of 3%}
+
+test bench-window-rows {the rows written for sign-off carry the limits of the window in force} -body {
+    set rows [cunlink::link::window_rows 120e-12]
+    list [regexp {name = "idle_stop_charge"[^\[]*max = 12\.23\n} $rows] \
+        [regexp {name = "link_no_burst"[^\[]*max = 2\.6125\n} $rows]
+} -result {1 1}
+
+# Benches on the sized schematics
+set build [file join [sized_build $root $scratch] supply_tile]
+set spec [cunlink::spec::load [file join $root specs supply_tile.tcl]]
+set idle [read_text [file join $build benches idle.sp]]
+set burst [read_text [file join $build benches burst.sp]]
+set osc_netlist [file join $build netlists power_osc.spice]
+set rect_netlist [file join $build netlists rectifier.spice]
+set reservoir_netlist [file join $build netlists reservoir.spice]
+set cells [list $osc_netlist $rect_netlist $reservoir_netlist]
+
+# Write a rectifier sized with other options, a copy for a planted weakness
+proc variant_cells {name options} {
+    global spec scratch osc_netlist reservoir_netlist
+    set unit [cunlink::osc::unit_devices $spec [file join $scratch unit_$name]]
+    set rect [cunlink::rect::size $spec $unit 8 $cunlink::osc::target_fosc $options]
+    set path [file join $scratch $name rectifier.spice]
+    cunlink::write_file $path [cunlink::netlist::subckt $rect]
+    return [list $osc_netlist $path $reservoir_netlist]
+}
+
+set waveform [file join $scratch idle_wave.txt]
+set idle_wave [string map [list "print stop_charge_pc" "wrdata $waveform v(en) i(vrect)\nprint stop_charge_pc"] $idle]
+set jobs [list \
+    [list idle_tt [cunlink::study::deck $spec $idle_wave tt $cells {}] [file join $scratch idle_tt]] \
+    [list no_reset [cunlink::study::deck $spec $idle tt [variant_cells no_reset {reset_width 0}] {}] [file join $scratch no_reset]] \
+    [list thin_clamp [cunlink::study::deck $spec $idle ff_cold [variant_cells thin_clamp {clamp_share 0.01}] {}] [file join $scratch thin_clamp]] \
+    [list burst_low_vh [cunlink::study::deck $spec $burst tt $cells {iload 0.5m vth 1 vhigh 2.4 vlow 2.1}] [file join $scratch burst_low_vh]] \
+    [list burst_high_vh [cunlink::study::deck $spec $burst tt $cells {iload 0.5m vth 1 vhigh 3.0 vlow 2.15}] [file join $scratch burst_high_vh]] \
+    [list burst_low_vl [cunlink::study::deck $spec $burst ff_cold $cells {iload 2m vth 1 vhigh 2.75 vlow 1.6}] [file join $scratch burst_low_vl]]]
+puts "    running [llength $jobs] link benches on the sized schematics, 2 at a time"
+set outputs [cunlink::ngspice::run_many $jobs 2]
+
+# Stop charge against the VRECT current that the bench wrote
+#   charge drawn from VRECT = -integral of i(vrect) from the enable's 50% fall to 150 ns later.
+#   The net charge is the small difference of currents near 10 mA either way, and ngspice
+#   starts its integral at the first time point after the fall, so the two may differ by
+#   about a picosecond of that current. 0.15 pC still catches a factor of 2, a wrong sign
+#   or the rising edge taken for the falling one.
+test bench-stop-charge-hand {stop_charge_pc equals the integral of the written VRECT current} -body {
+    set figure [dict get [cunlink::ngspice::figures [dict get $outputs idle_tt] stop_charge_pc] stop_charge_pc]
+    set points {}
+    foreach line [split [string trim [read_text $waveform]] \n] {
+        lassign $line time en - current
+        lappend points [list $time $en $current]
+    }
+    set fall ""
+    foreach previous [lrange $points 0 end-1] point [lrange $points 1 end] {
+        lassign $previous t0 e0
+        lassign $point t1 e1
+        if {$fall eq "" && $e0 >= 1.65 && $e1 < 1.65} {
+            set fall [expr {$t0 + ($t1 - $t0)*($e0 - 1.65)/($e0 - $e1)}]
+        }
+    }
+    set end [expr {$fall + 150e-9}]
+    set charge 0.0
+    foreach previous [lrange $points 0 end-1] point [lrange $points 1 end] {
+        lassign $previous t0 - i0
+        lassign $point t1 - i1
+        set from [expr {max($t0, $fall)}]
+        set to [expr {min($t1, $end)}]
+        if {$to <= $from} {
+            continue
+        }
+        set slope [expr {($i1 - $i0)/($t1 - $t0)}]
+        set a [expr {$i0 + $slope*($from - $t0)}]
+        set b [expr {$i0 + $slope*($to - $t0)}]
+        set charge [expr {$charge - 0.5*($a + $b)*($to - $from)}]
+    }
+    puts "    stop_charge_pc [format %.3f $figure] pC, by hand from the waveform [format %.3f [expr {$charge*1e12}]] pC"
+    list [expr {$figure > 0.5}] [expr {abs($figure - $charge*1e12) <= 0.15}]
+} -result {1 1}
+
+test bench-stop-charge-no-reset {without its gate reset switches the rectifier fails the stop-charge row} -body {
+    set figure [dict get [cunlink::ngspice::figures [dict get $outputs no_reset] stop_charge_pc] stop_charge_pc]
+    puts "    no gate reset: stop_charge_pc [format %.1f $figure] pC against [format %.2f [expr {[cunlink::link::stop_charge_limit 120e-12]*1e12}]] pC"
+    expr {$figure > [cunlink::link::stop_charge_limit 120e-12]*1e12}
+} -result 1
+
+test bench-restart-thin-clamp {with its clamp cut to two fingers the rectifier fails the restart row} -body {
+    set figure [dict get [cunlink::ngspice::figures [dict get $outputs thin_clamp] restart_hv_max_v] restart_hv_max_v]
+    puts "    two-finger clamp at ff_cold: restart_hv_max_v [format %.3f $figure] V"
+    expr {$figure > 3.6}
+} -result 1
+
+test bench-burst-below-voc {with V_H below the open-circuit voltage the link bursts} -body {
+    set figures [cunlink::ngspice::figures [dict get $outputs burst_low_vh] {en_edges vrect_min_v vrect_max_v}]
+    puts "    V_H 2.4 V at tt, 0.5 mA: [dict get $figures en_edges] edges, VRECT [format %.3f [dict get $figures vrect_min_v]] to [format %.3f [dict get $figures vrect_max_v]] V"
+    expr {[dict get $figures en_edges] >= 2}
+} -result 1
+
+test bench-burst-above-voc {with V_H above the open-circuit voltage the link never stops after the start} -body {
+    dict get [cunlink::ngspice::figures [dict get $outputs burst_high_vh] en_edges] en_edges
+} -result 0.0
+
+test bench-burst-floor-low-vl {with V_L at 1.6 V the lowest VRECT in bursts fails the 1.8 V row} -body {
+    set figure [dict get [cunlink::ngspice::figures [dict get $outputs burst_low_vl] vrect_min_v] vrect_min_v]
+    puts "    V_L 1.6 V at ff_cold, 2 mA: lowest VRECT [format %.3f $figure] V"
+    expr {$figure < 1.8}
+} -result 1
+
+cleanupTests

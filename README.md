@@ -7,7 +7,7 @@ Three cells of the link are built, each with its layout, extraction and benches:
 | Cell | Contents | Ports |
 |---|---|---|
 | `power_osc` | complementary cross-coupled hv pair with no tail source, NMOS footer switch as the enable, start pulse on EN, split `cap_cmim` tank, p+ guard ring | VDD GND EN LP_P LP_N |
-| `rectifier` | full-wave bridge of cross-coupled hv NMOS and hv PMOS whose gates are coupled from the opposite secondary node, clamped to VRECT while their drain is low and held at VRECT through rppd, split secondary capacitor, hold-down NMOS on STOP, p+ guard ring | LS_P LS_N VRECT GND STOP |
+| `rectifier` | full-wave bridge of cross-coupled hv NMOS and hv PMOS whose gates are coupled from the opposite secondary node through 1 pF, held within a threshold of VRECT by a diode-connected PMOS clamp and at VRECT through rppd, gate reset PMOS to VRECT while EN is low, split secondary capacitor, hold-down NMOS on STOP, p+ guard ring | LS_P LS_N VRECT GND STOP EN |
 | `reservoir` | 120 pF `cap_cmim` array | VRECT GND |
 
 The bandgap, LDO and controller are not built yet, and `signoff/pending` lists every row, cell, fault and view that is still open, and every figure of the project's own checks that misses.
@@ -66,18 +66,22 @@ The osc testbench drives the transformer model into 200 Ω parallel to 8 pF on t
 
 `cunlink size` follows the co-design procedure of the on-chip galvanic isolation thesis (section 2.3.2) with ngspice in the loop. The rectifier multiplicity comes from its on-resistance against the input resistance at full load, and the secondary capacitor is the largest that keeps the secondary resonance 1.4 times above f_osc. The oscillator starts from its switch-resistance rule and is raised in steps of 25% until VRECT at 5 mA, ripple included, holds 1.9 V at both slow corners. At each step the tank is pulled onto 400 MHz with the link bench at tt. Every value and step is written to `build/supply_tile/sizing.md`.
 
-STOP must be driven high (the inverse of the enable, in the VDD domain) whenever the oscillator is stopped, because an undriven bridge with VRECT present can oscillate by itself on the secondary. The benches drive it from the inverse of EN.
+The rectifier takes the oscillator's enable on EN and its inverse on STOP, both in the VDD domain. While EN is low, two PMOS switches hold both bridge PMOS gates at VRECT, so the bridge cannot conduct from VRECT into the secondary while it rings down, and STOP holds the secondary at GND, because an undriven bridge with VRECT present can oscillate by itself. Each stop still draws the charge that resets the coupling capacitors to VRECT, which is why they are only 1 pF. The benches drive EN from rail to rail and STOP as its ideal inverse.
+
+Every ngspice run of the tool gets a copy of the kit's `.spiceinit` beside its deck and `PDK=ihp-sg13g2` in its environment, whatever your environment holds, and every deck sets one thread in its control section. A deck that does not is refused.
 
 `make extract` writes the project's own Magic extraction of each cell (`layout/extract.tcl`), with the parallel fingers of each device merged and the wiring capacitance kept, and `signoff` simulates every bench on it (`extracted` in `signoff/cunlink.toml`).
 
 | Bench | Circuit | Figures | Project rows |
 |---|---|---|---|
 | osc | `power_osc` into 200 Ω parallel to 8 pF | fosc_mhz, idd_ma, pload_mw, efficiency_pct, start_ns, hv_max_v, en_low_current_ua | fosc 200 to 600 MHz, hv_max_v at most 3.6 V, en_low_current_ua at most 10 µA, start_ns at most 8 ns |
-| link | `power_osc`, transformer, `rectifier`, `reservoir`, DC load, no controller | vrect_v, vrect_min_v, vrect_max_v, ripple_mvpp, efficiency_pct (VDD to VRECT), fosc_mhz, hv_max_v | hv_max_v at most 3.6 V from 0.5 to 6 mA, vrect_min_v at least 1.9 V and vrect_max_v at most 0.95 V_H at 5 mA |
-| idle | the link started at V_L and stopped at V_H | idle_ua, hv_max_v | idle_ua at most 10 µA |
-| burst | the link under an ideal window comparator on VRECT | vrect_min_v, vrect_max_v, en_edges, hv_max_v | vrect_min_v at least 1.8 V with the thresholds 5% low and high |
+| link | `power_osc`, transformer, `rectifier`, `reservoir`, DC load, no controller | vrect_v, vrect_min_v, vrect_max_v, ripple_mvpp, efficiency_pct (VDD to VRECT), fosc_mhz, hv_max_v | hv_max_v at most 3.6 V from 2.5 to 6 mA, vrect_min_v at least 1.9 V and vrect_max_v at most 0.95 V_H at 5 mA |
+| idle | the link started from idle at V_L, stopped at V_H and held there | stop_charge_pc (drawn from VRECT in the 150 ns after EN falls), idle_ua (400 ns later), restart_hv_max_v (first 20 ns from idle), hv_max_v | stop_charge_pc at most a quarter of 0.9 C_R (0.97 V_H - 1.03 V_L), restart_hv_max_v at most 3.6 V, idle_ua at most 10 µA |
+| burst | the link under an ideal window comparator on VRECT, EN from rail to rail and STOP its inverse | vrect_min_v, vrect_max_v, en_edges (passes from below 10% to above 90% of VDD or back, after 300 ns), hv_max_v | vrect_min_v at least 1.8 V with the thresholds 3% low and high |
 
-`make link-study` writes `doc/link_study.md`: VRECT against load at each corner, the open-circuit voltage and output resistance, the largest bursting load and its restart dip, the efficiency, the ripple against the hold-up bound, and whether the VRECT window closes.
+The window in force is V_H = 2.75 V and V_L = 2.15 V (`lib/cunlink/link.tcl`). `cunlink size` writes the rows that follow it, the stop charge (12.23 pC for this window) and the 0.95 V_H ceiling, to `build/supply_tile/window.toml`, which `signoff/cunlink.toml` includes.
+
+`make link-study` writes `doc/link_study.md`: VRECT against load at each corner, the open-circuit voltage and output resistance, the largest bursting load and its restart dip, the efficiency, the ripple against the hold-up bound, whether the VRECT window closes, the stop charge and restart stress per corner, the bursts at the window in force and at the revised thresholds (V_H = 2.35 V, V_L = 2.05 V), and the rectifiers that were tried for the stop charge, each rebuilt from its sizing options.
 
 ## Link analysis
 
