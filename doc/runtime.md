@@ -28,23 +28,26 @@ Run: `taskset -c 0 bin/cunlink check-model specs/supply_tile.tcl`, three times i
 
 ## Benches on the merged extraction
 
-Since the rectifier was added, signoff simulates every bench on the project's own extraction (`make extract`, layout/extract.tcl), which merges the fingers of each device and keeps the wiring capacitance. Run: the decks that `signoff run signoff/cunlink.toml` wrote for this commit were rerun alone, one after the other, with `ngspice -b run.sp` and `set num_threads=1` on the design machine.
+Since the rectifier was added, signoff simulates every bench on the project's own extraction (`make extract`, layout/extract.tcl), which merges the fingers of each device and keeps the wiring capacitance. The table below comes from the commit that added the rectifier's gate reset switches and the repaired idle and burst benches. Run: the decks that `signoff run signoff/cunlink.toml` wrote were rerun alone, one after the other, with `ngspice -b run.sp`, signoff's own .spiceinit and one thread, on the design machine. The osc row is from the commit before, whose oscillator is unchanged.
 
 | Bench | Run | Run time | Accepted points | Cost of one point |
 |---|---|---|---|---|
 | osc | tt | 2.2 s | 4026 | 0.55 ms |
-| link | tt, 5 mA | 3.1 s | 6356 | 0.49 ms |
-| link | tt, 2.5 mA | 3.2 s | 6462 | 0.50 ms |
-| idle | tt | 4.1 s | | |
-| burst | tt, 0.5 mA, thresholds -5% | 12.2 s | | |
-| burst | ff_cold, 0.5 mA, thresholds -5% | 13.2 s | | |
+| link | tt, 5 mA | 6.4 s | 6313 | 1.0 ms |
+| idle | tt | 8.6 s | | |
+| burst | tt, 0.5 mA, thresholds -3% | 14.1 s | | |
+| burst | ff_cold, 0.5 mA, thresholds -3% | 13.4 s | | |
 
-The idle and burst decks print no point count. For comparison, the same link deck (tt, 5 mA) was rerun on signoff's own flat extraction of the three cells (`signoff extract` with `extracted` removed from a copy of the configuration), which keeps one MOS instance for each finger (468 instances in `power_osc`, 268 in `rectifier`). It took 156 s for 6030 points, 26 ms per point, about 50 times the merged netlist's cost, and gave VRECT 2.305 V, 11.7% efficiency and 391 MHz against 2.271 V, 11.2% and 388 MHz on the merged netlist. The merged netlist therefore reads VRECT about 34 mV (1.5%) lower at this point, which is on the safe side for the 1.9 V floor but not for the 0.95 V_H ceiling; the difference is not explained yet. On the merged extraction the osc bench costs about a tenth of what it cost on signoff's extraction of the smaller, earlier oscillator (5.2 to 6.5 ms per point). Extracting the three cells takes about 2 s each.
+The idle and burst decks print no point count. The link deck costs about twice its earlier 3.1 s because the rectifier now holds 16 devices (348 fingers) and its gate nodes carry the reset switches and the wider clamps. The burst bench now bursts at tt, so its run is no shorter than at ff_cold.
 
-The spec check runs 5 osc, 20 link, 5 idle and 20 burst decks, about 340 s of single-thread time, so it needs about three minutes on 2 cores. The whole `signoff run signoff/cunlink.toml` took 86 s of wall time on the design machine (drc 18 s, lvs 4 s, pex 3 s, spec 68 s, faults 16 s, partly in parallel).
+For comparison, the link deck of the commit before (tt, 5 mA) was rerun on signoff's own flat extraction of the three cells (`signoff extract` with `extracted` removed from a copy of the configuration), which keeps one MOS instance for each finger (468 instances in `power_osc`, 268 in `rectifier`). It took 156 s for 6030 points, 26 ms per point, about 50 times the merged netlist's cost, and gave VRECT 2.305 V, 11.7% efficiency and 391 MHz against 2.271 V, 11.2% and 388 MHz on the merged netlist. The merged netlist reads VRECT 34 mV lower at tt and 40 mV lower at ff_cold. doc/merged_extraction.md traces the difference to the kit's hv model cards, which give each instance one fixed gate resistance and one body resistance whatever its finger count, so one merged device with ng=N carries about N times more of both than N one-finger instances. The merged netlist keeps the schematic's convention and stays on the low side, which is safe for the 1.9 V floor and not for the 0.95 V_H ceiling, so the gap stays listed in signoff/pending. Extracting the three cells takes about 2 s each.
+
+The spec check runs 5 osc, 20 link, 5 idle and 20 burst decks, about 470 s of single-thread time at the costs above, so it needs about four minutes on 2 cores. The whole `signoff run signoff/cunlink.toml` took 93 s of wall time on the 8-core design machine (drc 21 s, lvs 5 s, pex 4 s, spec 75 s, faults 16 s, partly in parallel).
 
 ## Sizing and study
 
 `make size` runs the co-design loop: one unit-device deck, then at each step up to three link runs at tt to pull the tank onto 400 MHz and one each at ss_cold, ss_hot and ff_cold. On the design machine the loop took two steps and the whole `make all` took 71 s, of which sizing is about 50 s (the link bench on schematics takes 4 to 5 s a run).
 
-`make link-study` runs 80 decks (9 loads, the idle bench and 6 burst runs at each corner) 8 at a time and took 99 s of wall time on the design machine. It is not part of CI, and doc/link_study.md names the run that made it.
+`make link-study` runs 163 decks 8 at a time: at each corner 9 loads of the link bench, the idle bench at both windows and 12 burst runs, and for each of the four rectifiers that it compares the idle bench at both windows at every corner and the link bench at ss_hot and ff_cold. It took 4 min 11 s of wall time on the design machine. It is not part of CI, and doc/link_study.md names the run that made it.
+
+`make test` runs its benches on the sized schematics. tests/bench.test runs six of them, two at a time, and took 44 s on the design machine.
