@@ -79,7 +79,7 @@ Every ngspice run of the tool gets a copy of the kit's `.spiceinit` beside its d
 | idle | the link started from idle at V_L, stopped at V_H and held there | stop_charge_pc (drawn from VRECT in the 150 ns after EN falls), idle_ua (400 ns later), restart_hv_max_v (first 20 ns from idle), hv_max_v | stop_charge_pc at most a quarter of 0.9 C_R (0.97 V_H - 1.03 V_L), restart_hv_max_v at most 3.6 V, idle_ua at most 10 µA |
 | burst | the link under an ideal window comparator on VRECT, EN from rail to rail and STOP its inverse | vrect_min_v, vrect_max_v, en_edges (passes from below 10% to above 90% of VDD or back, after 300 ns), hv_max_v | vrect_min_v at least 1.8 V with the thresholds 3% low and high |
 
-The window in force is V_H = 2.75 V and V_L = 2.15 V (`lib/cunlink/link.tcl`). `cunlink size` writes the rows that follow it, the stop charge (12.23 pC for this window) and the 0.95 V_H ceiling, to `build/supply_tile/window.toml`, which `signoff/cunlink.toml` includes.
+The window in force is V_H = 2.75 V and V_L = 2.15 V (`lib/cunlink/link.tcl`). `cunlink size` writes the rows that follow it, the stop charge (12.24 pC for this window and the 120.1 pF reservoir) and the 0.95 V_H ceiling, to `build/supply_tile/window.toml`, which `signoff/cunlink.toml` includes.
 
 `make link-study` writes `doc/link_study.md`: VRECT against load at each corner, the open-circuit voltage and output resistance, the largest bursting load and its restart dip, the efficiency, the ripple against the hold-up bound, whether the VRECT window closes, the stop charge and restart stress per corner, the bursts at the window in force and at the revised thresholds (V_H = 2.35 V, V_L = 2.05 V), and the rectifiers that were tried for the stop charge, each rebuilt from its sizing options.
 

@@ -42,7 +42,7 @@ The idle and burst decks print no point count. The link deck costs about twice i
 
 For comparison, the link deck of the commit before (tt, 5 mA) was rerun on signoff's own flat extraction of the three cells (`signoff extract` with `extracted` removed from a copy of the configuration), which keeps one MOS instance for each finger (468 instances in `power_osc`, 268 in `rectifier`). It took 156 s for 6030 points, 26 ms per point, about 50 times the merged netlist's cost, and gave VRECT 2.305 V, 11.7% efficiency and 391 MHz against 2.271 V, 11.2% and 388 MHz on the merged netlist. The merged netlist reads VRECT 34 mV lower at tt and 40 mV lower at ff_cold. doc/merged_extraction.md traces the difference to the kit's hv model cards, which give each instance one fixed gate resistance and one body resistance whatever its finger count, so one merged device with ng=N carries about N times more of both than N one-finger instances. The merged netlist keeps the schematic's convention and stays on the low side, which is safe for the 1.9 V floor and not for the 0.95 V_H ceiling, so the gap stays listed in signoff/pending. Extracting the three cells takes about 2 s each.
 
-The spec check runs 5 osc, 20 link, 5 idle and 20 burst decks, about 470 s of single-thread time at the costs above, so it needs about four minutes on 2 cores. The whole `signoff run signoff/cunlink.toml` took 93 s of wall time on the 8-core design machine (drc 21 s, lvs 5 s, pex 4 s, spec 75 s, faults 16 s, partly in parallel).
+The spec check runs 5 osc, 20 link, 5 idle and 20 burst decks, about 470 s of single-thread time at the costs above, so it needs about four minutes on 2 cores. `.ci/run` on a clean clone of the commit that added them, with an empty HOME and pinned to two cores by `taskset -c 0,1`, took 540 s in all: 115 s to build, 80 s of tests and 345 s of sign-off, of which the spec check took 321 s. The whole `signoff run signoff/cunlink.toml` took 93 s of wall time on the 8-core design machine (drc 21 s, lvs 5 s, pex 4 s, spec 75 s, faults 16 s, partly in parallel).
 
 ## Sizing and study
 
