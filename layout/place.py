@@ -431,6 +431,24 @@ def plan_rows(groups, clash=()):
     return best[1]
 
 
+def plan_buses(plan, split):
+    """Split each row into a bottom and a top bus, merging facing halves of neighbouring rows with one net."""
+    buses = []
+    for index, row in enumerate(plan):
+        nets = row["device"].nets
+        low_range = (row["y0"], row["mid"] - split)
+        high_range = (row["mid"] + split, row["y1"])
+        row["own"] = {row["bottom"]: low_range, row["top"]: high_range}
+        net = nets[row["bottom"]]
+        if buses and buses[-1]["net"] == net and buses[-1]["rows"][-1] is plan[index - 1]:
+            buses[-1]["y1"] = low_range[1]
+            buses[-1]["rows"].append(row)
+        else:
+            buses.append({"net": net, "y0": low_range[0], "y1": low_range[1], "rows": [row]})
+        buses.append({"net": nets[row["top"]], "y0": high_range[0], "y1": high_range[1], "rows": [row]})
+    return buses
+
+
 def merge_stripes(intervals, height, space):
     grown = []
     for y0, y1 in sorted(intervals):

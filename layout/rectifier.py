@@ -250,19 +250,7 @@ class Floorplan:
 
     def plan_buses(self):
         # merge the facing halves of neighbouring rows when their nets agree
-        buses = []
-        for index, row in enumerate(self.plan):
-            nets = row["device"].nets
-            low_range = (row["y0"], row["mid"] - BUS_SPLIT)
-            high_range = (row["mid"] + BUS_SPLIT, row["y1"])
-            row["own"] = {row["bottom"]: low_range, row["top"]: high_range}
-            net = nets[row["bottom"]]
-            if buses and buses[-1]["net"] == net and buses[-1]["rows"][-1] is self.plan[index - 1]:
-                buses[-1]["y1"] = low_range[1]
-                buses[-1]["rows"].append(row)
-            else:
-                buses.append({"net": net, "y0": low_range[0], "y1": low_range[1], "rows": [row]})
-            buses.append({"net": nets[row["top"]], "y0": high_range[0], "y1": high_range[1], "rows": [row]})
+        buses = place.plan_buses(self.plan, BUS_SPLIT)
         buses[0]["y0"] = RING_BOTTOM
         self.buses = buses
 
