@@ -2,7 +2,8 @@
 @TRANSFORMER@
 .param vhigh=@VHIGH@ vlow=@VLOW@
 VDD vdd 0 {vdd}
-Xosc vdd 0 en lp_p lp_n power_osc
+Xosc @OSC_NETS@ power_osc
+@CODE_DRIVE@
 Xtx lp_p lp_n ls_p ls_n transformer
 Xrect ls_p ls_n vrect 0 stop en rectifier
 Xres vrect 0 reservoir

@@ -3,7 +3,8 @@
 .param vhigh=@VHIGH@ vlow=@VLOW@
 VDD vdd 0 {vdd}
 VEN en 0 PWL(0 0 @TEN@ 0 @TENRISE@ {vdd} @TSTOP_EN@ {vdd} @TSTOP_EN_FALL@ 0)
-Xosc vdd 0 en lp_p lp_n power_osc
+Xosc @OSC_NETS@ power_osc
+@CODE_DRIVE@
 Xtx lp_p lp_n ls_p ls_n transformer
 Xrect ls_p ls_n vrect 0 stop en rectifier
 ESTOP stop 0 vdd en 1

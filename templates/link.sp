@@ -2,7 +2,8 @@
 @TRANSFORMER@
 VDD vdd 0 {vdd}
 VEN en 0 PWL(0 0 @TEN@ 0 @TENRISE@ {vdd})
-Xosc vdd 0 en lp_p lp_n power_osc
+Xosc @OSC_NETS@ power_osc
+@CODE_DRIVE@
 VPRIMARY lp_p lp_tx 0
 Xtx lp_tx lp_n ls_p ls_n transformer
 Xrect ls_p ls_n vrect 0 stop en rectifier

@@ -61,12 +61,42 @@ proc cunlink::bench::hv_lines {devices portmap instance {mask ""} {result hv_max
     return [join $lines \n]
 }
 
+# Return the bench nets of the oscillator's pins, in pin order
+proc cunlink::bench::osc_nets {cell} {
+    set nets {}
+    foreach pin [dict get $cell pins] {
+        lappend nets [expr {$pin eq "GND" ? 0 : [string tolower $pin]}]
+    }
+    return $nets
+}
+
+# Return the bench map from the oscillator's pins to its nets
+proc cunlink::bench::osc_portmap {cell} {
+    set portmap {}
+    foreach pin [dict get $cell pins] net [osc_nets $cell] {
+        dict set portmap $pin $net
+    }
+    return $portmap
+}
+
+# Write sources that drive the code pins from the parameter code, gated by EN
+proc cunlink::bench::code_drive {cell} {
+    set bits [dict get $cell code_bits]
+    set lines [list ".param code=[expr {(1 << $bits) - 1}]"]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set weight [expr {1 << $bit}]
+        lappend lines "BCODE$bit code$bit 0 V = v(en)*\{floor(code/$weight) - 2*floor(code/[expr {2*$weight}])\}"
+    }
+    return [join $lines \n]
+}
+
 # Write the osc bench
 proc cunlink::bench::osc {spec cell} {
     variable periods
-    set portmap [dict create VDD vdd GND 0 EN en LP_P lp_p LP_N lp_n]
+    set portmap [osc_portmap $cell]
     return [cunlink::template osc.sp [dict create \
         TRANSFORMER [string trimright [cunlink::transformer::subckt $spec]] \
+        OSC_NETS [join [osc_nets $cell]] CODE_DRIVE [code_drive $cell] \
         TEN 1n TENRISE 1.2n TENHALF 1.1e-9 \
         RLOAD $cunlink::osc::rload CLOAD $cunlink::osc::cload \
         TSTEP 50p TSTOP 190n TMEASURE 100n \

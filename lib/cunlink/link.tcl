@@ -30,7 +30,7 @@ namespace eval cunlink::link {
 # Return hv lines for the oscillator and rectifier of a link
 proc cunlink::link::hv_lines {osc rect {mask ""} {result hv_max_v}} {
     set lines [cunlink::bench::hv_lines [cunlink::netlist::hv_devices $osc] \
-        [dict create VDD vdd GND 0 EN en LP_P lp_p LP_N lp_n] xosc $mask $result]
+        [cunlink::bench::osc_portmap $osc] xosc $mask $result]
     append lines \n [cunlink::bench::hv_lines [cunlink::netlist::hv_devices $rect] \
         [dict create LS_P ls_p LS_N ls_n VRECT vrect GND 0 STOP stop EN en] xrect $mask $result]
     return $lines
@@ -94,6 +94,7 @@ proc cunlink::link::bench {spec osc rect {voc ""} {rout ""}} {
     }
     return [cunlink::template link.sp [dict create \
         TRANSFORMER [string trimright [cunlink::transformer::subckt $spec]] \
+        OSC_NETS [join [cunlink::bench::osc_nets $osc]] CODE_DRIVE [cunlink::bench::code_drive $osc] \
         TEN 1n TENRISE 1.2n VOC [format %.4g $voc] ROUT [format %.4g $rout] \
         TSTEP 50p TSTOP 300n TMEASURE 240n PERIODS $periods LASTRISE [expr {$periods + 1}] \
         MIDRISE [expr {$periods/2 + 1}] \
@@ -107,6 +108,7 @@ proc cunlink::link::idle_bench {spec osc rect} {
     variable stop_window
     return [cunlink::template idle.sp [dict create \
         TRANSFORMER [string trimright [cunlink::transformer::subckt $spec]] \
+        OSC_NETS [join [cunlink::bench::osc_nets $osc]] CODE_DRIVE [cunlink::bench::code_drive $osc] \
         TEN 1n TENRISE 1.2n TSTOP_EN 100n TSTOP_EN_FALL 100.2n VHIGH $vh VLOW $vl TRAMP 60n \
         TSTEP 50p TSTOP 600n TRUN 50n TIDLE 500n TCHARGE [format %g $stop_window] TRESTART 21n \
         HVMAX [hv_lines $osc $rect] \
@@ -119,6 +121,7 @@ proc cunlink::link::burst_bench {spec osc rect} {
     variable vl
     return [cunlink::template burst.sp [dict create \
         TRANSFORMER [string trimright [cunlink::transformer::subckt $spec]] \
+        OSC_NETS [join [cunlink::bench::osc_nets $osc]] CODE_DRIVE [cunlink::bench::code_drive $osc] \
         VHIGH $vh VLOW $vl \
         TEN 1n TENRISE 1.2n RDELAY 1k CDELAY 1p TSTEP 50p TSTOP 1u TSETTLE 300n \
         EDGE_SENSE [cunlink::bench::edge_sense en] EDGES [cunlink::bench::edge_count 300e-9] \

@@ -13,6 +13,10 @@ namespace eval cunlink::osc {
     variable ratio_footer 2.0
     variable switch_share 0.2
 
+    # drive code, binary-weighted footer slices
+    variable code_bits 6
+    variable width_grid 0.05
+
     # start pulse
     variable kick_width 120.0
     variable delay_width_n 2.0
@@ -134,8 +138,17 @@ proc cunlink::osc::size {spec unit {scale 1.0} {ctank ""}} {
         [format "PMOS, NMOS and footer in series hold %.1f ohm, %.0f%% of the tank resistance times the co-design scale %.2f" $rswitch [expr {100*$switch_share}] $scale]]
     lappend notes [list "Pair PMOS W" [format "%.0f um (%d x %.0f um)" $wp $ng_p $finger] \
         "$ratio_p times the NMOS; equal on-resistance would need [format %.1f [expr {[dict get $unit p_ron]/[dict get $unit n_ron]}]] times and adds PMOS capacitance for little gain"]
-    lappend notes [list "Footer NMOS W" [format "%.0f um (%d x %.0f um)" $wf $ng_f $finger] \
-        "$ratio_footer times the pair NMOS, so the enable switch adds half the pair NMOS resistance"]
+    lappend notes [list "Footer NMOS W" [format "%.0f um at full drive" $wf] \
+        "$ratio_footer times the pair NMOS, so the footer at full drive adds half the pair NMOS resistance"]
+
+    # footer slices of the drive code
+    variable code_bits
+    variable width_grid
+    set units [expr {(1 << $code_bits) - 1}]
+    set slice_width [expr {round($wf/$units/$width_grid)*$width_grid}]
+    lappend notes [list "Drive code" [format "%d bits, slice k of 2^k fingers of %.2f um, %.1f um at full code %d" \
+        $code_bits $slice_width [expr {$units*$slice_width}] $units] \
+        "binary-weighted footer slices, each an hv NMOS switch with its own gate pin CODEk, so that one code step is 1/$units of the footer; near the code that holds VRECT at 5 mA at ff_cold a step of 1/31 moved VRECT by more than the 50 mV that the trim window allows, so five bits are too few (doc/link_study.md gives the steps of every code)"]
     lappend notes [list "Lengths" "NMOS $length_n um, PMOS $length_p um" "kit minimum for the hv devices, least capacitance"]
 
     # start pulse from a delayed, inverted EN
@@ -177,7 +190,6 @@ proc cunlink::osc::size {spec unit {scale 1.0} {ctank ""}} {
         [device MN2 sg13_hv_nmos $wn $length_n $ng_n LP_N LP_P TAIL GND] \
         [device MP1 sg13_hv_pmos $wp $length_p $ng_p LP_P LP_N VDD VDD] \
         [device MP2 sg13_hv_pmos $wp $length_p $ng_p LP_N LP_P VDD VDD] \
-        [device MEN sg13_hv_nmos $wf $length_n $ng_f TAIL EN GND GND] \
         [dict create name CT1 model cap_cmim w $side l $side m $count nets [dict create plus LP_P minus LP_N]] \
         [dict create name CT2 model cap_cmim w $side l $side m $count nets [dict create plus LP_N minus LP_P]] \
         [device MK1 sg13_hv_nmos $wk $length_n $ng_k LP_N EN KICK GND] \
@@ -192,7 +204,14 @@ proc cunlink::osc::size {spec unit {scale 1.0} {ctank ""}} {
         [device MI3N sg13_hv_nmos $delay_width_n $length_n 1 ENDB E2 GND GND] \
         [dict create name CD1 model cap_cmim w $delay_plate l $delay_plate m 1 nets [dict create plus E1 minus GND]] \
         [dict create name CD2 model cap_cmim w $delay_plate l $delay_plate m 1 nets [dict create plus E2 minus GND]]]
-    return [dict create cell power_osc pins {VDD GND EN LP_P LP_N} devices $devices notes $notes \
+    set pins {VDD GND EN}
+    for {set bit 0} {$bit < $code_bits} {incr bit} {
+        set count [expr {1 << $bit}]
+        lappend devices [device MEN$bit sg13_hv_nmos [expr {$count*$slice_width}] $length_n $count TAIL CODE$bit GND GND]
+        lappend pins CODE$bit
+    }
+    lappend pins LP_P LP_N
+    return [dict create cell power_osc pins $pins devices $devices notes $notes code_bits $code_bits \
         fosc_estimate $estimate ctank $ctank cdev $cdev rtank $rtank unit $unit wn $wn wp $wp]
 }
 
