@@ -1,8 +1,10 @@
 # Power oscillator layout
 
 import itertools
+import json
 import math
 import os
+import re
 import sys
 import time
 
@@ -11,13 +13,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import place  # noqa: E402
 
 CELL = "power_osc"
-PORTS = ["VDD", "GND", "EN", "LP_P", "LP_N"]
+PINS_BEFORE_CODE = ["VDD", "GND", "EN"]
+PINS_AFTER_CODE = ["LP_P", "LP_N"]
 TOPOLOGY = {
     "MN1": ("sg13_hv_nmos", {"d": "LP_P", "g": "LP_N", "s": "TAIL", "b": "GND"}),
     "MN2": ("sg13_hv_nmos", {"d": "LP_N", "g": "LP_P", "s": "TAIL", "b": "GND"}),
     "MP1": ("sg13_hv_pmos", {"d": "LP_P", "g": "LP_N", "s": "VDD", "b": "VDD"}),
     "MP2": ("sg13_hv_pmos", {"d": "LP_N", "g": "LP_P", "s": "VDD", "b": "VDD"}),
-    "MEN": ("sg13_hv_nmos", {"d": "TAIL", "g": "EN", "s": "GND", "b": "GND"}),
     "CT1": ("cap_cmim", {"plus": "LP_P", "minus": "LP_N"}),
     "CT2": ("cap_cmim", {"plus": "LP_N", "minus": "LP_P"}),
     "MK1": ("sg13_hv_nmos", {"d": "LP_N", "g": "EN", "s": "KICK", "b": "GND"}),
@@ -35,6 +37,8 @@ TOPOLOGY = {
 }
 STAGES = [("MI1P", "MI1N"), ("MI2P", "MI2N"), ("MI3P", "MI3N")]
 PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+SLICE = re.compile(r"MEN(\d+)")
+SLICE_MODEL = "sg13_hv_nmos"
 
 # supply current of the running oscillator, mA
 AVERAGE_MA = 25.0
@@ -51,7 +55,6 @@ MAX_SPAN = 30.0
 MIN_FINGER = 2.0
 RING_WIDTH = 0.5
 RING_MARGIN_X = 1.0
-RING_BOTTOM = 1.0
 BUS_SPLIT = 0.2
 ROW_SEPARATION = 0.45
 WELL_GAP = 1.4
@@ -70,6 +73,14 @@ CHAIN_WELL_GAP = 1.3
 CHAIN_PAD = 0.3
 CHAIN_RAIL = 0.3
 
+# code and enable tracks under the ring, um
+TRACK_WIDTH = 0.3
+TRACK_PITCH = 0.6
+TRACK_CLEAR = 0.5
+DROP_HALF = 0.2
+DROP_WIDTH = 0.6
+DROP_KEEPOUT = 0.3
+
 # delay-chain loads, um
 LOAD_CLEAR = 1.2
 FEED_INNER = 1.0
@@ -82,18 +93,50 @@ def fail(message):
     sys.exit(1)
 
 
-def read_sizes(path):
+def code_net(name):
+    return "CODE" + SLICE.fullmatch(name).group(1)
+
+
+def slice_names(path):
+    """Footer slices MEN<k> named in a sizes file, in order of k."""
+
+    # leave a broken file to the shared reader, which names the fault
     try:
-        sizes = place.read_devices(path, CELL, PORTS, TOPOLOGY, PCELLS)
+        with open(path) as handle:
+            names = {device["name"] for device in json.load(handle)["devices"]}
+    except (OSError, ValueError, KeyError, TypeError):
+        return []
+    found = [name for name in names if isinstance(name, str) and SLICE.fullmatch(name)]
+    return sorted(found, key=lambda name: int(SLICE.fullmatch(name).group(1)))
+
+
+def read_sizes(path):
+    slices = slice_names(path)
+    topology = dict(TOPOLOGY)
+    for name in slices:
+        topology[name] = (SLICE_MODEL, {"d": "TAIL", "g": code_net(name), "s": "GND", "b": "GND"})
+    ports = PINS_BEFORE_CODE + [code_net(name) for name in slices] + PINS_AFTER_CODE
+    try:
+        sizes = place.read_devices(path, CELL, ports, topology, PCELLS)
     except place.SizesError as error:
         fail(str(error))
+    if not slices:
+        fail(f"sizes file {path} has no footer slice MEN<k>")
+
+    # check that the slices can share one footer row a half
+    first = sizes[slices[0]]
+    for name in slices[1:]:
+        size = sizes[name]
+        if (abs(size["w"] / size["ng"] - first["w"] / first["ng"]) > 0.001
+                or place.snap(size["l"]) != place.snap(first["l"])):
+            fail(f"{name} and {slices[0]} need equal finger widths and lengths to share the footer rows")
 
     # check what the floorplan needs
     for left, right in (("MN1", "MN2"), ("MP1", "MP2"), ("CT1", "CT2"), ("MKD1", "MK1"), ("MKD2", "MK2"),
                         ("CD1", "CD2")):
         if sizes[left] != sizes[right]:
             fail(f"{left} and {right} must have equal sizes to be drawn mirrored")
-    for name in ("MN1", "MP1", "MEN", "MK1", "MK2"):
+    for name in ["MN1", "MP1", "MK1", "MK2"] + slices:
         finger = sizes[name]["w"] / sizes[name]["ng"]
         if finger < MIN_FINGER:
             fail(f"{name} has {finger:.3f} um fingers; this floorplan needs at least {MIN_FINGER} um")
@@ -118,12 +161,42 @@ def read_sizes(path):
     return sizes
 
 
+def share_slices(slices):
+    """Halve every slice, largest first, giving an odd finger to the half that has fewer so far."""
+    halves = ([], [])
+    totals = [0, 0]
+    for net, fingers in sorted(slices, key=lambda item: -item[1]):
+        counts = [fingers // 2, fingers // 2]
+        if fingers % 2:
+            counts[0 if totals[0] <= totals[1] else 1] += 1
+        for half, count in enumerate(counts):
+            if count:
+                halves[half].append((net, count))
+                totals[half] += count
+    return halves
+
+
+def gate_bar(view, row, side, gates):
+    """Contacted poly bar under some fingers of a row, with its Metal1 strap. Returns its ends and centre line."""
+    center = row.gate_center(side)
+    bar_low = center - place.MosRow.BAR_HEIGHT / 2
+    bar_high = center + place.MosRow.BAR_HEIGHT / 2
+    finger_low, finger_high = (row.y1, bar_low) if side == "top" else (bar_high, row.y0)
+    for left, right in gates:
+        view.rect("GatPoly", left, finger_low, right, finger_high)
+    left, right = gates[0][0], gates[-1][1]
+    view.rect("GatPoly", left, bar_low, right, bar_high)
+    view.contacts(left + 0.07, bar_low + 0.07, right - 0.07, bar_high - 0.07)
+    view.rect("Metal1", left, center - 0.13, right, center + 0.13)
+    return left, right, center
+
+
 class Device:
     """One device of a half; a (left, right) gate pair names a dummy and its live twin."""
 
-    def __init__(self, name, size, source, drain, gate, average_ma=0.0):
+    def __init__(self, name, size, source, drain, gate, average_ma=0.0, model=None):
         self.name = name
-        self.kind = PCELLS[TOPOLOGY[name][0]]
+        self.kind = PCELLS[model or TOPOLOGY[name][0]]
         self.fingers = size["ng"] * size["m"]
         self.finger_width = size["w"] / size["ng"]
         self.length = place.snap(size["l"])
@@ -151,10 +224,19 @@ class Floorplan:
     def __init__(self, sizes):
         self.cap = sizes["CT1"]
         self.load = sizes["CD1"]
+
+        # split the footer slices over the halves and draw them as one device a half
+        slices = [(code_net(name), size["ng"] * size["m"], size) for name, size in sizes.items()
+                  if SLICE.fullmatch(name)]
+        self.codes = sorted((net for net, _, _ in slices), key=lambda net: int(net[4:]))
+        self.segments = share_slices([(net, fingers) for net, fingers, _ in slices])
+        finger_width = slices[0][2]["w"] / slices[0][2]["ng"]
+        fingers = sum(fingers for _, fingers, _ in slices)
+        footer_size = {"w": finger_width * fingers, "l": slices[0][2]["l"], "ng": fingers, "m": 1}
         self.devices = {
             "MP": Device("MP1", sizes["MP1"], "VDD", "LPD", "LPG", AVERAGE_MA / 2),
             "MN": Device("MN1", sizes["MN1"], "TAIL", "LPD", "LPG", AVERAGE_MA / 2),
-            "MEN": Device("MEN", sizes["MEN"], "GND", "TAIL", "EN"),
+            "MEN": Device("MEN", footer_size, "GND", "TAIL", "CODE", model=SLICE_MODEL),
             "MK1": Device("MK1", sizes["MK1"], "KICK", "LPD", "EN"),
             "MK2": Device("MK2", sizes["MK2"], "GND", "KICK", ("GND", "ENDB")),
         }
@@ -165,6 +247,7 @@ class Floorplan:
         self.report = []
         self.plan_x()
         self.plan_rows()
+        self.plan_tracks()
         self.plan_y()
         self.plan_buses()
         self.plan_chain()
@@ -179,6 +262,7 @@ class Floorplan:
         self.stack_outer = self.stack_inner + STACK_WIDTH
         self.row_inner = self.stack_outer + ROW_GAP_X
         self.plate_inner = self.center_outer - 0.5
+        self.stripe_height = place.width_for(PEAK_MA, "TopMetal1")
 
         # Keep the drain line a TopMetal1 space clear of the MIM edge, because some unit sizes get a flush top plate.
         self.edge_for_caps = self.plate_inner + 0.6 + self.cap["w"] + TM1_SPACE
@@ -186,24 +270,25 @@ class Floorplan:
 
     def plan_rows(self):
         devices = self.devices
-        enable = devices["MEN"]
-        halves = [math.ceil(enable.fingers / 2), enable.fingers // 2]
-        enable_rows = enable.split(self.span, halves[0])
-        enable_right = place.spread(halves[1], len(enable_rows))
+        footer = devices["MEN"]
+        counts = [sum(count for _, count in segments) for segments in self.segments]
+        if len(footer.split(self.span, max(counts))) > 1:
+            fail(f"the footer slices need {max(counts)} fingers a half, more than one row of {self.span:.1f} um holds")
         self.plan = place.plan_rows([
-            (enable, enable_rows), (devices["MN"], devices["MN"].split(self.span)),
+            (footer, [counts[0]]), (devices["MN"], devices["MN"].split(self.span)),
             (devices["MP"], devices["MP"].split(self.span)),
         ])
-        enable_index = 0
         for row in self.plan:
-            if row["device"] is enable:
-                row["fingers_by_half"] = [row["fingers"], enable_right[enable_index]]
-                enable_index += 1
+            if row["device"] is footer:
+                row["fingers_by_half"] = counts
             else:
                 row["fingers_by_half"] = [row["fingers"], row["fingers"]]
             row["length"] = row["device"].row_length(max(row["fingers_by_half"]))
+        for half, segments in zip(("left", "right"), self.segments):
+            listed = ", ".join(f"{net} {count}" for net, count in segments)
+            self.report.append(f"footer fingers on the {half}, from the axis out: {listed}")
 
-        # put the kick stack in one row under the enable switch, MK2 beside the axis and MK1 outside it
+        # put the kick stack in one row under the footer, MK2 beside the axis and MK1 outside it
         self.kick = [devices["MK2"], devices["MK1"]]
         self.kick_lengths = [device.row_length(device.fingers) for device in self.kick]
         kick_length = sum(self.kick_lengths) + KICK_GAP
@@ -219,8 +304,19 @@ class Floorplan:
         self.ring_outer_x = self.ring_inner_x + RING_WIDTH
         self.half_width = max(self.edge_outer, self.ring_outer_x)
 
+    def plan_tracks(self):
+        """Code tracks under the ring in slice order, with the EN track nearest the ring."""
+        self.tracks = {}
+        for index, net in enumerate(self.codes + ["EN"]):
+            low = place.snap(index * TRACK_PITCH)
+            self.tracks[net] = (low, low + TRACK_WIDTH)
+        self.ring_bottom = place.snap(self.tracks["EN"][1] + TRACK_CLEAR)
+        self.columns = {net: [] for net in self.tracks}
+        self.report.append(f"{', '.join(self.tracks)} tracks of Metal3 at a {TRACK_PITCH} um pitch under the ring, "
+                           f"which starts at y {self.ring_bottom:.2f}")
+
     def plan_y(self):
-        self.ring_inner_low = RING_BOTTOM + RING_WIDTH
+        self.ring_inner_low = self.ring_bottom + RING_WIDTH
         widths = [device.finger_width for device in self.kick]
         self.kick_y0 = place.snap(self.ring_inner_low + max(0.8, reach("S") + 0.3))
         self.kick_y1 = place.snap(self.kick_y0 + max(widths))
@@ -228,7 +324,7 @@ class Floorplan:
         self.kick_low = (self.kick_y0, kick_mid - BUS_SPLIT)
         self.kick_high = (kick_mid + BUS_SPLIT, self.kick_y1)
         if self.plan[0]["device"].name != "MEN" or self.plan[0]["bottom"] != "S":
-            fail("the enable switch must be the first row with its gate bar at the bottom, to share it with MK1")
+            fail("the footer must be the first row with its gate bars at the bottom, to drop them past the kick row")
         y = self.kick_y1 + reach("D") + reach("S") + ROW_SEPARATION
         for index, row in enumerate(self.plan):
             row["tap_below"] = False
@@ -243,6 +339,12 @@ class Floorplan:
                     row["tap_below"] = True
                     gap = max(gap, 2 * TAP_CLEAR + TAP_HEIGHT)
                 y = lower["y1"] + gap
+
+                # raise the first pair row until the delay loads' feeds fit under its gate stub
+                if index == 1 and row["bottom"] == "S":
+                    ground_top = self.ground_stripes([(lower["y0"], lower["mid"] - BUS_SPLIT)])[-1][1]
+                    feed_top = self.feed_low(ground_top, lower["y1"]) + FEED_HEIGHT
+                    y = max(y, feed_top + 0.21 + reach("S"))
             row["y0"] = place.snap(y)
             row["y1"] = place.snap(y + row["device"].finger_width)
             row["mid"] = place.snap((row["y0"] + row["y1"]) / 2)
@@ -261,6 +363,7 @@ class Floorplan:
 
         # tie TAIL buses that do not merge with Metal4 columns
         self.tails = [bus for bus in buses if bus["net"] == "TAIL"]
+        self.tie_span = (min(bus["y0"] for bus in self.tails), max(bus["y1"] for bus in self.tails))
         self.ties = []
         if len(self.tails) > 1:
             shortest = min(
@@ -276,11 +379,9 @@ class Floorplan:
                                f"of {TIE_WIDTH} um")
 
         # grow supply buses into TopMetal1 stripes that carry the peak current
-        self.stripe_height = place.width_for(PEAK_MA, "TopMetal1")
         supply = [(bus["y0"], bus["y1"]) for bus in buses if bus["net"] == "VDD"]
         self.supply = self.stripes(supply + [(self.tap_low, self.tap_low + TAP_PAD)])
-        ground = [(bus["y0"], bus["y1"]) for bus in buses if bus["net"] == "GND"]
-        self.ground = self.stripes(ground + [(RING_BOTTOM, self.kick_low[1])])
+        self.ground = self.ground_stripes([(bus["y0"], bus["y1"]) for bus in buses if bus["net"] == "GND"])
         if self.supply[0][0] - self.ground[-1][1] < TM1_SPACE:
             fail("the VDD and GND stripes overlap; the NMOS rows are too short for this floorplan")
 
@@ -315,7 +416,8 @@ class Floorplan:
         """CD1 and CD2 mirrored beside the gate lines, between the top GND stripe and the first VDD stripe."""
         load = self.load
         ground_top = self.ground[-1][1]
-        self.load_y = place.snap(ground_top + TM1_SPACE)
+        crossing = next(row["own"]["D"] for row in self.plan if row["device"].name == "MEN")
+        self.load_y = self.feed_low(ground_top, crossing[1])
         self.load_x = -(self.center_outer + LOAD_CLEAR + load["w"])
         if self.load_y + load["l"] + TM1_SPACE > self.supply[0][0]:
             fail(f"CD1 is {load['l']} um long; only {self.supply[0][0] - ground_top - 2 * TM1_SPACE:.2f} um "
@@ -343,8 +445,24 @@ class Floorplan:
                            f"{self.load_x + load['w']:.2f} um and mirrored, y {self.load_y:.2f} to "
                            f"{self.load_y + load['l']:.2f} um")
 
+    def feed_low(self, ground_top, crossing_top):
+        """Lowest edge of the load feeds, a TopMetal1 space over the GND stripe and clear of the TAIL crossing."""
+        return place.snap(max(ground_top + TM1_SPACE, crossing_top + 0.21))
+
     def stripes(self, intervals):
         return place.merge_stripes(intervals, self.stripe_height, TM1_SPACE)
+
+    def ground_stripes(self, buses):
+        """GND stripes over the kick row and the GND buses."""
+        stripes = self.stripes(buses + [(self.ring_bottom, self.kick_low[1])])
+
+        # Lift the top stripe two TopVia1 pitches above its bus, because CD1 and CD2 tie their bottom plates along
+        # its upper edge and the bus stacks under it carry TopVia1 too.
+        low, high = stripes[-1]
+        under = [top for _, top in buses if low <= top <= high]
+        if under:
+            stripes[-1] = (low, max(high, place.snap(max(under) + 2 * 0.42)))
+        return stripes
 
     def plan_tank(self):
         cap = self.cap
@@ -381,12 +499,11 @@ class Floorplan:
 
     def draw_half(self, view, half, drain_net, upper):
         keepouts = [(-hi - 0.3, -lo + 0.3) for lo, hi in self.ties]
-        stubs = {"LPG": [], "EN": [], "ENDB": [], "GND": []}
+        stubs = {"LPG": [], "ENDB": [], "GND": []}
+        drops = []
         totals = {}
         for row in self.plan:
             totals[row["device"].name] = totals.get(row["device"].name, 0) + row["fingers_by_half"][half]
-
-        outer = self.draw_kick(view, half, stubs)
 
         # place rows, strap them and bring each gate to its line
         for row in self.plan:
@@ -400,14 +517,17 @@ class Floorplan:
             if abs(placed.length - length) > 0.011 or abs(placed.pitch - device.pitch) > 0.006:
                 fail(f"{device.kind} PCell drew a {placed.length:.3f} um row where {length:.3f} um was planned")
             placed.strap(view, row["own"], min(0.44, placed.pitch - 0.3))
+            if device is self.devices["MEN"]:
+                drops += self.draw_footer(view, half, placed)
+                continue
             gate_side = "bottom" if row["bottom"] == "S" else "top"
             gate = device.gates[half]
             pad = placed.gate(view, gate_side, (-self.stack_outer, -self.stack_inner))
-            target = 0.0 if gate == "EN" else -self.center_inner
-            view.rect("Metal4", -self.stack_inner - 0.01, pad[0], target, pad[1])
+            view.rect("Metal4", -self.stack_inner - 0.01, pad[0], -self.center_inner, pad[1])
             stubs[gate].append(pad)
-            if row is self.plan[0]:
-                self.share_bar(view, placed, outer)
+
+        # draw the kick row clear of the code drops
+        self.draw_kick(view, half, stubs, [(x0 - DROP_KEEPOUT, x1 + DROP_KEEPOUT) for x0, x1 in drops])
 
         # add n-taps between PMOS sources and pSD across PMOS drain gaps
         for lower, row in zip(self.plan, self.plan[1:]):
@@ -433,6 +553,8 @@ class Floorplan:
             x_outer = -(self.row_inner + longest)
             x_inner = -self.row_inner
             y0, y1 = bus["y0"], bus["y1"]
+            crossed = self.ties and y0 < self.tie_span[1] + 0.3 and y1 > self.tie_span[0] - 0.3
+            clear = keepouts if crossed else []
             if bus["net"] == "LPD":
                 lowest_drain = min(lowest_drain, y0)
                 current = sum(
@@ -447,7 +569,7 @@ class Floorplan:
                 view.vias("Metal3", -self.edge_outer, y0, -self.edge_inner, y1)
 
                 # stop the bus stack short of the drain line, which has its own Via4 array
-                for lo, hi in place.subtract((-self.edge_inner + 0.3, x_inner), keepouts):
+                for lo, hi in place.subtract((-self.edge_inner + 0.3, x_inner), clear):
                     view.stack("Metal3", metals[-1], lo, y0, hi, y1)
                 for metal in metals[1:]:
                     view.rect(metal, -self.edge_outer, y0, -self.edge_inner + 0.3, y1)
@@ -456,15 +578,16 @@ class Floorplan:
                                        f"{'+'.join(metals)} for {layers * (y1 - y0) * place.CURRENT['Metal3']:.1f} mA")
             elif bus["net"] in ("VDD", "GND"):
                 view.rect("Metal3", x_outer, y0, x_inner, y1)
-                cuts = view.stacks("Metal3", "TopMetal1", x_outer, y0, x_inner, y1, keepouts=keepouts)
+                cuts = view.stacks("Metal3", "TopMetal1", x_outer, y0, x_inner, y1, keepouts=clear)
+                if not cuts:
+                    fail(f"the {bus['net']} bus at y {y0:.2f} um has no room for a stack between the TAIL ties")
                 self.add_cuts(bus["net"], cuts)
             else:
                 view.rect("Metal3", x_outer, y0, x_inner, y1)
 
         # tie TAIL buses
         if self.ties:
-            tie_low = min(bus["y0"] for bus in self.tails)
-            tie_high = max(bus["y1"] for bus in self.tails)
+            tie_low, tie_high = self.tie_span
             for lo, hi in self.ties:
                 view.rect("Metal4", -hi, tie_low, -lo, tie_high)
                 for bus in self.tails:
@@ -519,7 +642,29 @@ class Floorplan:
         view.rect("Metal5", unit.bottom[0], self.tie[0], unit.bottom[2], unit.bottom[1] + 0.01)
         view.vias("Metal5", unit.bottom[0], self.tie[0], unit.bottom[2], self.tie[1])
 
-    def draw_kick(self, view, half, stubs):
+    def draw_footer(self, view, half, row):
+        """One gate bar a slice under the footer row, largest slice nearest the axis, each dropped to its track."""
+        drops = []
+        end = len(row.gates)
+        for net, count in self.segments[half]:
+            left, right, center = gate_bar(view, row, "bottom", row.gates[end - count:end])
+            end -= count
+            middle = (left + right) / 2
+            width = min(DROP_WIDTH, right - left)
+            drops.append(self.drop(view, net, middle - width / 2, middle + width / 2, center))
+        return drops
+
+    def drop(self, view, net, x0, x1, center):
+        """Via pads from a Metal1 gate bar up to Metal4, and a Metal4 column down onto the net's track."""
+        low, high = self.tracks[net]
+        view.stack("Metal1", "Metal4", x0, center - DROP_HALF, x1, center + DROP_HALF)
+        view.rect("Metal4", x0, low, x1, center)
+        view.vias("Metal3", x0, low, x1, high)
+        sign = -1 if view.flip else 1
+        self.columns[net] += [sign * x0, sign * x1]
+        return x0, x1
+
+    def draw_kick(self, view, half, stubs, keepouts):
         """Kick stack, or its dummy, in one row with KICK on top and GND and the drain below."""
         inner = self.kick[0]
         x = -self.row_inner
@@ -545,42 +690,42 @@ class Floorplan:
             view.rect("Metal3", -self.row_inner - 0.01, pad[0], -self.stack_inner, pad[1])
         stubs[gate].append(pad)
 
+        # gate MK1 from its own bar, dropped at the outer end onto the EN track
+        left, right, center = gate_bar(view, placed[1], "bottom", placed[1].gates)
+        self.drop(view, "EN", left, left + DROP_WIDTH, center)
+
         # draw the GND, drain and KICK buses
-        view.rect("Metal3", placed[0].x0, RING_BOTTOM, -self.row_inner, low[1])
-        self.add_cuts("kick", view.stacks("Metal3", "TopMetal1", placed[0].x0, RING_BOTTOM, -self.row_inner, low[1]))
+        view.rect("Metal3", placed[0].x0, self.ring_bottom, -self.row_inner, low[1])
+        self.add_cuts("kick", view.stacks("Metal3", "TopMetal1", placed[0].x0, self.ring_bottom, -self.row_inner,
+                                          low[1], keepouts=keepouts))
         view.rect("Metal3", -self.edge_outer, low[0], placed[1].x1, low[1])
         view.vias("Metal3", -self.edge_outer, low[0], -self.edge_inner, low[1])
         view.rect("Metal3", placed[1].x0, high[0], -self.row_inner, high[1])
-        return placed[1]
-
-    def share_bar(self, view, enable, kick):
-        """Run MK1's fingers up to the enable row's gate bar, which carries EN too, and extend the bar over them."""
-        center = enable.gate_center("bottom")
-        bar_low = center - place.MosRow.BAR_HEIGHT / 2
-        bar_high = center + place.MosRow.BAR_HEIGHT / 2
-        for left, right in kick.gates:
-            view.rect("GatPoly", left, kick.y1, right, bar_low + 0.01)
-        far = kick.gates[0][0]
-        end = enable.gates[0][0]
-        if far < end:
-            view.rect("GatPoly", far, bar_low, end + 0.01, bar_high)
-            view.rect("Metal1", far, center - 0.13, end + 0.01, center + 0.13)
-            view.contacts(far + 0.07, bar_low + 0.07, end - 0.3, bar_high - 0.07)
 
     def draw_common(self, canvas, left, right):
-        enable_pads = left["EN"] + right["EN"] + right["ENDB"]
         gate_pads = left["LPG"] + right["LPG"]
-        if min(pad[0] for pad in gate_pads) - max(pad[1] for pad in enable_pads) < 0.3:
-            fail("the enable and tank gate stubs collide")
+        if min(pad[0] for pad in gate_pads) - max(pad[1] for pad in right["ENDB"]) < 0.3:
+            fail("the ENDB and tank gate stubs collide")
 
         # run the enable column from the cell edge up to the delay chain
         canvas.rect("Metal4", -EN_HALF, 0.0, EN_HALF, self.chain_in_y + CHAIN_PAD)
         canvas.label("Metal4", "EN", -EN_HALF, 0.0, EN_HALF, 0.8)
 
+        # join both kick gates to the enable column on the EN track
+        low, high = self.tracks["EN"]
+        canvas.rect("Metal3", min(self.columns["EN"]), low, max(self.columns["EN"]), high)
+        canvas.vias("Metal3", -EN_HALF, low, EN_HALF, high)
+
+        # run the code tracks edge to edge and pin them at the left edge
+        for net in self.codes:
+            low, high = self.tracks[net]
+            canvas.rect("Metal3", -self.half_width, low, self.half_width, high)
+            canvas.label("Metal3", net, -self.half_width, low, -self.half_width + 2.0, high)
+
         # run ENDB back down over it to the kick stack
         canvas.rect("Metal5", -EN_HALF, min(pad[0] for pad in right["ENDB"]), EN_HALF, self.chain_gate_y + CHAIN_PAD)
 
-        # join TAIL across the axis over the drain half of an enable row
+        # join TAIL across the axis over the drain half of the footer row
         crossing = next(row["own"]["D"] for row in self.plan if row["device"].name == "MEN")
         canvas.rect("Metal3", -self.row_inner, crossing[0], self.row_inner, crossing[1])
 
@@ -602,13 +747,13 @@ class Floorplan:
         self.add_cuts("VDD", canvas.stacks("Metal3", "TopMetal1", -tap_x, low, tap_x, low + TAP_PAD, keepouts=lines))
 
         # draw the guard ring, tied to GND
-        place.guard_ring(canvas, -self.ring_outer_x, RING_BOTTOM, self.ring_outer_x, self.ring_top, RING_WIDTH)
+        place.guard_ring(canvas, -self.ring_outer_x, self.ring_bottom, self.ring_outer_x, self.ring_top, RING_WIDTH)
 
         # add a substrate tap up the axis for the inner NMOS ends and the delay chain's ground rail
         spine_top = self.chain_rail[0] - 0.5
         place.tap_strip(canvas, -0.25, self.ring_inner_low + 0.15, 0.25, spine_top, p_type=True)
         for layer in ("Activ", "Metal1"):
-            canvas.rect(layer, -0.25, RING_BOTTOM, 0.25, self.ring_inner_low + 0.15)
+            canvas.rect(layer, -0.25, self.ring_bottom, 0.25, self.ring_inner_low + 0.15)
         canvas.rect("Metal1", -0.25, spine_top - 0.1, 0.25, self.chain_rail[1])
         self.report.append(f"substrate tap on the axis up to y {spine_top:.2f}")
 
