@@ -16,7 +16,7 @@ all: layout extract analyze check-model
 
 size: $(SIZED)
 
-$(SIZED): $(SPEC) $(wildcard lib/cunlink/*.tcl) $(wildcard templates/*.sp)
+$(SIZED): $(SPEC) $(wildcard lib/cunlink/*.tcl) $(wildcard templates/*.sp) doc/link_study.tcl
 	$(CUNLINK) size $(SPEC)
 
 layout: $(DRAWN)
@@ -45,8 +45,9 @@ check-model: size
 link-report: size
 	$(CUNLINK) check-model $(SPEC) --report doc/link_check.md
 
-link-study: size
-	$(CUNLINK) study $(SPEC) --report doc/link_study.md
+# The study sizes the cells itself, because cunlink size needs its record to choose the window
+link-study:
+	$(CUNLINK) study $(SPEC) --report doc/link_study.md --study doc/link_study.tcl
 
 check-layout:
 	$(PYTHON_EXE) checks/guard_ring.py $(BUILD)/gds/power_osc.gds --cell power_osc --ground GND

@@ -4,7 +4,9 @@ Design review table
 The architecture was reviewed once before design work began, and findings
 1 to 12 come from that review. Cases 13 to 18 come from a second review of
 the plan, which read the plan and the specification without simulating; each
-was checked here with the shortest simulation that could show it. Each row gives the failing case, its
+was checked here with the shortest simulation that could show it. Findings 19
+to 23 come from a review of the revised link control, with its two modes and
+the drive code. Each row gives the failing case, its
 severity, what the architecture changed (or why nothing was changed) and the
 bench, study or test of this repository that covers it. Where the covering
 part is not built yet, the row says "not covered yet" and names the part of
@@ -205,3 +207,75 @@ the order of work that will cover it.
        voltage lies below V_H at four corners, so it would not stop at no
        load at all.
      - Not covered yet (link core), listed in signoff/pending.
+   * - 19
+     - Every burst restart stresses the hv MOS past 3.6 V. The first
+       cycles after a restart from 2.15 V reached 3.60 to 3.68 V, and a
+       restart from 1.99 to 2.11 V still reached about 3.64 V, because the
+       coupled PMOS gate starts at VRECT and the secondary swing adds to
+       it. A stop at 2.8 V gave 3.70 V, above the old stop-peak budget of
+       2.79 V.
+     - blocks the specification
+     - A gate clamp that holds the coupled gate from the first cycle, a
+       peak of at most 2.7 V after a stop, and continuous mode resuming
+       at its last code rather than at full drive.
+     - The idle bench holds the first 20 ns from idle to 3.6 V (row
+       ``idle_restart_hv_stress``). The burst bench runs the link at full
+       drive at the chosen window, thresholds 3% low and high, at every
+       corner (rows ``burst_hv_stress`` and ``burst_vrect_peak``). The
+       largest burst stress found in this work sat across the secondary
+       hold-down, whose gate rose to VDD with the stop while the secondary
+       still rang below GND, so the benches raise STOP 20 ns after EN
+       falls, a timing that ``level_shift`` must keep. FIG19. Resuming at
+       the last code is not covered yet (``burst_ctrl``, step 8 of the
+       order of work).
+   * - 20
+     - No window met the continuous-mode rule, and the ripple made the
+       code hunt. With V_H at most 2.36 V and V_L at least 2.01 V, the
+       band inside both 3% spreads and 50 mV margins was narrower than the
+       131 mVpp ripple at ff_cold, and a trim against V_H would settle
+       just below it, at 6.6% efficiency at ff_cold.
+     - blocks the sizing
+     - A trim threshold V_T of its own below V_H, a filter of about 1.5 ns
+       on the V_L and V_T comparator inputs, code steps of at most 50 mV,
+       and a worst-case trim window that holds the filtered ripple and two
+       steps.
+     - ``cunlink size`` chooses V_H, V_T, V_L, the load threshold and the
+       code set from the link study at every code (``make link-study``)
+       and writes each condition with its margin to sizing.md
+       (lib/cunlink/window.tcl, tests/window.test). The trim bench finds
+       the code that the trim settles on at 2.5, 4 and 5 mA at every
+       corner (rows ``trim_window_high``, ``trim_window_low`` and
+       ``trim_hv_stress``). FIG20. The count of code changes in the steady
+       bench is not covered yet (``link_core``, step 9).
+   * - 21
+     - The soft-start does not bound the rise of VRECT. At the lowest code
+       the link is still 2.12 to 2.43 V behind 84 to 169 Ω and charges the
+       reservoir at 0.1 to 0.3 V/ns, passing 1.4 V inside the first dwell.
+     - degrades margin (startup_peak)
+     - The LDO holds its pass device off until the reference is good and
+       then ramps the reference. The code ramp only bounds the inrush from
+       VDD.
+     - Not covered yet: the start-up bench of ``ldo`` (step 7) and
+       vout_peak_v of the startup bench (step 9). The link study gives the
+       start time of the oscillator at the lowest code of the set. FIG21.
+   * - 22
+     - LIGHT comes from the LDO on VRECT (1.84 to 2.8 V in burst mode) and
+       would reach the 1.5 V standard cells unshifted. It is undefined
+       below about 1.4 V.
+     - degrades margin (oxide reliability)
+     - LIGHT is shifted down to the logic rail in ``level_shift`` and read
+       as not light until the rail is good.
+     - Not covered yet: ``level_shift`` (step 8) and the tile bench at
+       transistor level (step 9).
+   * - 23
+     - The stop-charge budget used the first window. A tenth of 120 pF ×
+       0.30 V is 3.6 pC, not 7 pC, and with worst-case thresholds at the
+       best-case capacitor corner the window holds only 18 pC.
+     - degrades margin (no-load bursts, quiescent)
+     - A budget of a quarter of the worst-case window charge, with small
+       coupling capacitors, because resetting the coupled gates itself
+       costs C_c times half the gate swing.
+     - ``cunlink size`` writes the limit of row ``idle_stop_charge`` from
+       the chosen window as 0.25 × 0.9 C_R (0.97 V_H − 1.03 V_L), and the
+       idle bench measures the charge at every corner. tests/bench.test
+       checks the arithmetic at two windows and in the written row. FIG23.

@@ -16,12 +16,21 @@ RUP run vdd 10k
 SWINDOW run 0 vrect 0 window
 .model window sw vt={(vhigh + vlow)/2*vth} vh={(vhigh - vlow)/2*vth} ron=10 roff=1g
 
-* enable from RUN once started, with the delay of the enable path, and STOP its inverse
+* enable from RUN once started, after the stop and restart delays of the controller
 VSTART start 0 PWL(0 0 @TEN@ 0 @TENRISE@ {vdd})
-BEN en_ideal 0 V = min(v(run), v(start))
-RDELAY en_ideal en @RDELAY@
-CDELAY en 0 @CDELAY@
-ESTOP stop 0 vdd en 1
+ERUN run_buffer 0 run 0 1
+TSTOPPATH run_buffer 0 run_stop 0 z0=50 td=@TSTOPDELAY@
+RSTOPPATH run_stop 0 50
+TRESTARTPATH run_buffer 0 run_restart 0 z0=50 td=@TRESTARTDELAY@
+RRESTARTPATH run_restart 0 50
+BEN en_ideal 0 V = min(@JOIN@(v(run_stop), v(run_restart)), v(start))
+REDGE en_ideal en 200
+CEDGE en 0 1p
+* STOP, the inverse of EN, rises only once the secondary has rung down
+ELAGBUFFER en_buffer 0 en 0 1
+TSTOPLAG en_buffer 0 en_lag 0 z0=50 td=@STOP_LAG@
+RSTOPLAG en_lag 0 50
+BSTOP stop 0 V = v(vdd) - max(v(en), v(en_lag))
 @EDGE_SENSE@
 
 .control

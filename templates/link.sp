@@ -11,7 +11,8 @@ VSTOP stop 0 0
 Xres vrect 0 reservoir
 VLOAD vrect load 0
 ILOAD load 0 {iload}
-.ic v(vrect)={max(@VOC@ - @ROUT@*iload, 1.0)}
+.param vstart=0
+.ic v(vrect)={vstart > 0 ? vstart : max(@VOC@ - @ROUT@*iload, 1.0)}
 
 .control
 set num_threads=1

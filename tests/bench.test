@@ -64,17 +64,52 @@ test bench-stop-limit-closed {a window narrower than the threshold spread is an 
     cunlink::link::stop_charge_limit 120e-12 2.2 2.1
 } -returnCodes error -match glob -result {the window 2.1 to 2.2 V closes under a threshold spread of 3%}
 
-test bench-window-rows {the rows written for sign-off carry the limits of the window in force} -body {
-    set rows [cunlink::link::window_rows 120e-12]
-    list [regexp {name = "idle_stop_charge"[^\[]*max = 12\.23\n} $rows] \
-        [regexp {name = "link_no_burst"[^\[]*max = 2\.6125\n} $rows]
-} -result {1 1}
+#   0.25 x 0.9 x 120 pF x (0.97 x 2.5 - 1.03 x 2.01) = 27 pF x 0.3547 V = 9.577 pC, written rounded down
+test bench-window-rows {the rows written for sign-off carry the limits of the chosen window} -body {
+    set window {vhigh 2.5 vtrim 2.2 vlow 2.01 release 1.5e-3 assert 1e-3 code_min 6 code_max 63}
+    set rows [cunlink::link::window_rows 120e-12 $window]
+    list [regexp {name = "idle_stop_charge"[^\[]*max = 9\.57\n} $rows] \
+        [regexp {name = "trim_window_high"[^\[]*max = 2\.20\nat = \{iload = \["2\.5m", "4m", "5m"\]\}} $rows] \
+        [regexp {name = "trim_window_low"[^\[]*min = 2\.01\nat = \{iload = "5m"\}} $rows] \
+        [regexp {name = "burst_edges"[^\[]*min = 2\nat = \{iload = \["0\.06m"\], vth = \[0\.97, 1\.03\]\}} $rows] \
+        [regexp {name = "burst_vrect_floor"[^\[]*at = \{iload = \["0\.06m", "1m", "1\.95m"\]} $rows]
+} -result {1 1 1 1 1}
+
+# Drive code from the parameter code
+#   37 = 100101 in binary, so CODE0, CODE2 and CODE5 follow EN and the others stay low
+test bench-code-bits {code 37 drives CODE0, CODE2 and CODE5 high} -body {
+    set cell {pins {VDD GND EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 LP_P LP_N} code_bits 6}
+    set lines {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend lines "R$bit code$bit 0 1k" "print v(code$bit)"
+    }
+    set deck "* code
+.param vdd=3.3
+VEN en 0 3.3
+[cunlink::bench::code_drive $cell]
+[join [lmap {r p} $lines {set r}] \n]\n.control\nset num_threads=1\nop\n[join [lmap {r p} $lines {set p}] \n]\n.endc\n.end\n"
+    set output [cunlink::ngspice::run [cunlink::bench::with_params $deck {code 37}] [file join $scratch code_bits]]
+    set levels {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        regexp "v\\(code$bit\\) = (\\S+)" $output -> value
+        lappend levels [format %.1f $value]
+    }
+    set levels
+} -result {3.3 0.0 3.3 0.0 0.0 3.3}
+
+test bench-code-nets {the bench joins the oscillator's pins in their own order} -body {
+    cunlink::bench::osc_nets {pins {VDD GND EN CODE0 CODE1 LP_P LP_N}}
+} -result {vdd 0 en code0 code1 lp_p lp_n}
 
 # Benches on the sized schematics
 set build [file join [sized_build $root $scratch] supply_tile]
 set spec [cunlink::spec::load [file join $root specs supply_tile.tcl]]
 set idle [read_text [file join $build benches idle.sp]]
 set burst [read_text [file join $build benches burst.sp]]
+set trim [read_text [file join $build benches trim.sp]]
+set link [read_text [file join $build benches link.sp]]
+set window [dict get [read_text [file join $build sizing.tcl]] window]
+set limit [expr {[cunlink::link::stop_charge_limit 120e-12 [dict get $window vhigh] [dict get $window vlow]]*1e12}]
 set osc_netlist [file join $build netlists power_osc.spice]
 set rect_netlist [file join $build netlists rectifier.spice]
 set reservoir_netlist [file join $build netlists reservoir.spice]
@@ -98,7 +133,8 @@ set jobs [list \
     [list thin_clamp [cunlink::study::deck $spec $idle ff_cold [variant_cells thin_clamp {clamp_share 0.01}] {}] [file join $scratch thin_clamp]] \
     [list burst_low_vh [cunlink::study::deck $spec $burst tt $cells {iload 0.5m vth 1 vhigh 2.4 vlow 2.1}] [file join $scratch burst_low_vh]] \
     [list burst_high_vh [cunlink::study::deck $spec $burst tt $cells {iload 0.5m vth 1 vhigh 3.0 vlow 2.15}] [file join $scratch burst_high_vh]] \
-    [list burst_low_vl [cunlink::study::deck $spec $burst ff_cold $cells {iload 2m vth 1 vhigh 2.75 vlow 1.6}] [file join $scratch burst_low_vl]]]
+    [list burst_low_vl [cunlink::study::deck $spec $burst ff_cold $cells {iload 2m vth 1 vhigh 2.75 vlow 1.6}] [file join $scratch burst_low_vl]] \
+    [list trim_ff_cold [cunlink::study::deck $spec $trim ff_cold $cells {iload 5m}] [file join $scratch trim_ff_cold]]]
 puts "    running [llength $jobs] link benches on the sized schematics, 2 at a time"
 set outputs [cunlink::ngspice::run_many $jobs 2]
 
@@ -144,8 +180,8 @@ test bench-stop-charge-hand {stop_charge_pc equals the integral of the written V
 
 test bench-stop-charge-no-reset {without its gate reset switches the rectifier fails the stop-charge row} -body {
     set figure [dict get [cunlink::ngspice::figures [dict get $outputs no_reset] stop_charge_pc] stop_charge_pc]
-    puts "    no gate reset: stop_charge_pc [format %.1f $figure] pC against [format %.2f [expr {[cunlink::link::stop_charge_limit 120e-12]*1e12}]] pC"
-    expr {$figure > [cunlink::link::stop_charge_limit 120e-12]*1e12}
+    puts "    no gate reset: stop_charge_pc [format %.1f $figure] pC against [format %.2f $limit] pC"
+    expr {$figure > $limit}
 } -result 1
 
 test bench-restart-thin-clamp {with its clamp cut to two fingers the rectifier fails the restart row} -body {
@@ -169,5 +205,27 @@ test bench-burst-floor-low-vl {with V_L at 1.6 V the lowest VRECT in bursts fail
     puts "    V_L 1.6 V at ff_cold, 2 mA: lowest VRECT [format %.3f $figure] V"
     expr {$figure < 1.8}
 } -result 1
+
+# Settled code against the link bench at fixed codes, a second simulation
+#   The trim bench searches for the highest code whose filtered VRECT stays
+#   below V_T. The link bench at that code must give the same mean VRECT, and
+#   at the next code up its mean plus the filtered half ripple must reach V_T.
+set settled [cunlink::ngspice::figures [dict get $outputs trim_ff_cold] {settled_code vrect_v vfilter_max_v search_runs}]
+set code [expr {int([dict get $settled settled_code])}]
+set checks [cunlink::ngspice::run_many [list \
+    [list here [cunlink::study::deck $spec $link ff_cold $cells [dict create iload 5m code $code]] [file join $scratch link_here]] \
+    [list next [cunlink::study::deck $spec $link ff_cold $cells [dict create iload 5m code [expr {$code + 1}]]] [file join $scratch link_next]]] 2]
+
+test bench-trim-second-simulation {the settled code of the trim bench agrees with the link bench at fixed codes} -body {
+    set names {vrect_v vrect_min_v vrect_max_v fosc_mhz}
+    set here [cunlink::ngspice::figures [dict get $checks here] $names]
+    set next [cunlink::ngspice::figures [dict get $checks next] $names]
+    set vtrim [dict get $window vtrim]
+    set passed [expr {[cunlink::window::attenuation [dict get $next fosc_mhz]]*([dict get $next vrect_max_v] - [dict get $next vrect_min_v])/2.0}]
+    puts "    ff_cold, 5 mA: settled code $code after [expr {int([dict get $settled search_runs])}] runs, VRECT [format %.3f [dict get $settled vrect_v]] V; link bench [format %.3f [dict get $here vrect_v]] V at code $code, [format %.3f [dict get $next vrect_v]] V + [format %.1f [expr {$passed*1e3}]] mV at code [expr {$code + 1}] against V_T $vtrim V"
+    list [expr {abs([dict get $here vrect_v] - [dict get $settled vrect_v]) < 0.005}] \
+        [expr {[dict get $settled vfilter_max_v] < $vtrim}] \
+        [expr {[dict get $next vrect_v] + $passed > $vtrim - 0.005}]
+} -result {1 1 1}
 
 cleanupTests

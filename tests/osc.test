@@ -44,6 +44,24 @@ test osc-fingers-even {widths round up to an even finger count} -body {
 } -result {32 32 2}
 
 # Tool estimate against the osc bench at tt
+# Drive code slices
+#   the footer is 2 x 200 um = 400 um, so 1/63 of it is 6.35 um a finger
+test osc-code-slices {six binary-weighted footer slices, each on its own gate pin, make up the footer} -body {
+    set unit {n_ron 1436.0 p_ron 4708.0 n_cgg 1.37e-15 n_cgdol 0.33e-15 n_cjd 0.13e-15 p_cgg 1.26e-15 p_cgdol 0.3e-15 p_cjd 0.1e-15}
+    set spec {design supply_tile kit ihp-sg13g2 vdd 3.3 vout 1.5 load {min 0.0 max 5e-3}
+        corners {tt} transformer {lp 8e-9 ls 8e-9 k 0.75 rp 2.2 rs 2.2 cp 1e-12}}
+    set osc [cunlink::osc::size $spec $unit 1.25 9e-12]
+    set slices {}
+    set total 0.0
+    foreach device [dict get $osc devices] {
+        if {[string match MEN* [dict get $device name]]} {
+            lappend slices [list [dict get $device name] [dict get $device ng] [format %.2f [dict get $device w]] [dict get $device nets g]]
+            set total [expr {$total + [dict get $device w]}]
+        }
+    }
+    list [lrange [dict get $osc pins] 3 8] $slices [format %.2f $total]
+} -result {{CODE0 CODE1 CODE2 CODE3 CODE4 CODE5} {{MEN0 1 6.35 CODE0} {MEN1 2 12.70 CODE1} {MEN2 4 25.40 CODE2} {MEN3 8 50.80 CODE3} {MEN4 16 101.60 CODE4} {MEN5 32 203.20 CODE5}} 400.05}
+
 test osc-estimate-against-bench {the sizing estimate of f_osc is within 10% of the osc bench at tt} -body {
     set build [sized_build $root $scratch]
     set design [file join $build supply_tile]

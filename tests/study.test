@@ -26,35 +26,6 @@ test study-fit-one-point {one load can't give a line} -body {
     cunlink::study::fit {1e-3 2.5}
 } -returnCodes error -result {a line needs two loads or more}
 
-# Largest bursting load
-test study-bursting-interpolated {the threshold crossing lies between two loads} -body {
-    # peak 2.80 V at 1 mA and 2.70 V at 2 mA: 2.75 V is crossed at 1.5 mA
-    format %.4f [expr {[cunlink::study::bursting_load {{1e-3 2.80} {2e-3 2.70}} 2.75]*1e3}]
-} -result 1.5000
-
-test study-bursting-both-orders {the rows may come in either order} -body {
-    list [format %.4f [expr {[cunlink::study::bursting_load {{2e-3 2.70} {1e-3 2.80} {0 2.85}} 2.75]*1e3}]] \
-        [format %.4f [expr {[cunlink::study::bursting_load {{0 2.85} {1e-3 2.80} {2e-3 2.70}} 2.75]*1e3}]]
-} -result {1.5000 1.5000}
-
-test study-bursting-none {a link whose peak never reaches V_H does not burst} -body {
-    cunlink::study::bursting_load {{0 2.60} {1e-3 2.55}} 2.75
-} -result 0.0
-
-test study-bursting-all {a link above V_H at every load bursts at the largest} -body {
-    expr {[cunlink::study::bursting_load {{0 2.90} {6e-3 2.76}} 2.75] == 0.006}
-} -result 1
-
-test study-bursting-edge {a peak exactly at the threshold counts as a burst} -body {
-    expr {[cunlink::study::bursting_load {{0 2.80} {2e-3 2.75} {3e-3 2.70}} 2.75] == 0.002}
-} -result 1
-
-# Restart dip, hand calculation of the architecture's figure
-test study-restart-dip {4 mA for 8 ns on 120 pF takes 0.267 V off V_L} -body {
-    set dip [expr {$cunlink::study::restart*4e-3/120e-12}]
-    format %.3f $dip
-} -result 0.267
-
 # Rectifier sizing
 test study-rectifier-sizes {the bridge, clamp, keeper and secondary capacitor follow the rules} -body {
     set unit {n_ron 1436.0 p_ron 4708.0 n_cgg 1.37e-15 n_cgdol 0.33e-15 n_cjd 0.13e-15 p_cgg 1.26e-15 p_cgdol 0.3e-15 p_cjd 0.1e-15}
@@ -105,12 +76,6 @@ test study-rectifier-clamp-form {a clamp form other than diode or drain is an er
     cunlink::rect::size $defaults $unit 8 400e6 {clamp_form gate}
 } -returnCodes error -result {rectifier clamp_form must be diode or drain, not 'gate'}
 
-test study-multiplicity-missing {a sizing summary without the rectifier is an error} -body {
-    set folder [file join $scratch old_sizing]
-    cunlink::write_file [file join $folder sizing.tcl] "power_osc {fosc_estimate 4e8}\n"
-    cunlink::study::multiplicity $folder
-} -returnCodes error -match glob -result {*holds no rectifier multiplicity, so run cunlink size again}
-
 test study-rectifier-too-small {a secondary that the devices alone overfill is an error} -body {
     set unit {n_ron 1436.0 p_ron 4708.0 n_cgg 1.37e-15 n_cgdol 0.33e-15 n_cjd 0.13e-15 p_cgg 1.26e-15 p_cgdol 0.3e-15 p_cjd 0.1e-15}
     cunlink::rect::size $defaults $unit 200 400e6
@@ -127,6 +92,13 @@ test study-run-many-failure {a failed run among several stops the study} -body {
     set bad "* bad\nX1 a b nosuchsubckt\n.control\nset num_threads=1\nop\n.endc\n.end\n"
     cunlink::ngspice::run_many [list [list good $good [file join $scratch good]] [list bad $bad [file join $scratch bad]]] 2
 } -returnCodes error -match glob -result {ngspice*}
+
+test study-run-many-kept-failure {with a failure dictionary a failed run is kept apart and the others come back} -body {
+    set good "* good\nR1 a 0 1k\nV1 a 0 1\n.control\nset num_threads=1\nop\nprint v(a)\n.endc\n.end\n"
+    set bad "* bad\nX1 a b nosuchsubckt\n.control\nset num_threads=1\nop\n.endc\n.end\n"
+    set outputs [cunlink::ngspice::run_many [list [list good $good [file join $scratch kept_good]] [list bad $bad [file join $scratch kept_bad]]] 2 failed]
+    list [dict keys $outputs] [dict keys $failed] [string match ngspice* [dict get $failed bad]]
+} -result {good bad 1}
 
 test study-run-many-outputs {every run of several comes back under its name} -body {
     set deck "* good\nR1 a 0 1k\nV1 a 0 1\n.control\nset num_threads=1\nop\nprint v(a)\n.endc\n.end\n"

@@ -80,12 +80,15 @@ proc cunlink::bench::osc_portmap {cell} {
 }
 
 # Write sources that drive the code pins from the parameter code, gated by EN
+#
+# The bit expression sits in parentheses, because ngspice misreads a braced
+# expression that directly follows an operator in a B source.
 proc cunlink::bench::code_drive {cell} {
     set bits [dict get $cell code_bits]
     set lines [list ".param code=[expr {(1 << $bits) - 1}]"]
     for {set bit 0} {$bit < $bits} {incr bit} {
         set weight [expr {1 << $bit}]
-        lappend lines "BCODE$bit code$bit 0 V = v(en)*\{floor(code/$weight) - 2*floor(code/[expr {2*$weight}])\}"
+        lappend lines "BCODE$bit code$bit 0 V = v(en)*(\{floor(code/$weight) - 2*floor(code/[expr {2*$weight}])\})"
     }
     return [join $lines \n]
 }

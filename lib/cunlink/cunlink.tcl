@@ -5,7 +5,7 @@ namespace eval cunlink {
     variable root [file dirname [file dirname $libdir]]
 }
 
-foreach part {spec complex transformer ngspice osc rect netlist bench link analysis check report study} {
+foreach part {spec complex transformer ngspice osc rect netlist bench link window analysis check report study} {
     source [file join $cunlink::libdir $part.tcl]
 }
 
@@ -17,7 +17,7 @@ proc cunlink::fail {message} {
 }
 
 proc cunlink::usage {} {
-    return "usage: cunlink analyze|check-model|size|layout|study SPEC \[--build DIR\] \[--report FILE\]"
+    return "usage: cunlink analyze|check-model|size|layout|study SPEC \[--build DIR\] \[--report FILE\] \[--study FILE\]"
 }
 
 proc cunlink::main {args} {
@@ -27,7 +27,7 @@ proc cunlink::main {args} {
     }
     set command [lindex $args 0]
     set specfile [lindex $args 1]
-    set options [dict create --build [file join [pwd] build] --report ""]
+    set options [dict create --build [file join [pwd] build] --report "" --study [file join $cunlink::root doc link_study.tcl]]
     foreach {key value} [lrange $args 2 end] {
         if {![dict exists $options $key] || $value eq ""} {
             puts stderr "cunlink: unknown option '$key'"
@@ -104,23 +104,37 @@ proc cunlink::cmd_size {spec build options} {
     set reservoir [dict get $design reservoir]
     dict set rect notes [concat [dict get $design notes] [dict get $rect notes]]
     set cells [list $osc $rect $reservoir]
+    set netlists [dict create]
+    foreach cell $cells {
+        dict set netlists [dict get $cell cell] [netlist::subckt $cell]
+    }
+
+    # window from the link study of the same netlists
+    set capacitance [dict get $reservoir capacitance]
+    set study [study::recorded [dict get $options --study] $netlists]
+    set window [window::from_study $spec $study $capacitance [expr {(1 << [dict get $osc code_bits]) - 1}]]
     set files [dict create \
         netlists/transformer.spice [transformer::subckt $spec] \
         benches/osc.sp [bench::osc $spec $osc] \
         benches/link.sp [link::bench $spec $osc $rect [dict get $design voc] [dict get $design rout]] \
-        benches/idle.sp [link::idle_bench $spec $osc $rect] \
-        benches/burst.sp [link::burst_bench $spec $osc $rect] \
-        window.toml [link::window_rows [dict get $reservoir capacitance]] \
-        sizing.md [sizing_note $spec $cells]]
+        benches/idle.sp [link::idle_bench $spec $osc $rect $window] \
+        benches/burst.sp [link::burst_bench $spec $osc $rect $window $capacitance] \
+        benches/trim.sp [link::trim_bench $spec $osc $rect $window] \
+        window.toml [link::window_rows $capacitance $window] \
+        sizing.md [sizing_note $spec [concat $cells [list [window::cell $spec $study $capacitance $window]]]]]
     foreach cell $cells {
         set name [dict get $cell cell]
-        dict set files netlists/$name.spice [netlist::subckt $cell]
+        dict set files netlists/$name.spice [dict get $netlists $name]
         dict set files netlists/$name.hv [join [netlist::hv_devices $cell] \n]\n
         dict set files sizes/$name.json [netlist::sizes_json $cell]
     }
 
     # Write the summary last, because make takes it as the mark of a whole sizing
-    dict set files sizing.tcl "power_osc {fosc_estimate [format %.6g [dict get $osc fosc_estimate]] ctank [format %.6g [dict get $osc ctank]] cdev [format %.6g [dict get $osc cdev]]}\nrectifier {multiplicity [dict get $rect multiplicity]}\n"
+    set summary [list power_osc [dict create fosc_estimate [format %.6g [dict get $osc fosc_estimate]] ctank [format %.6g [dict get $osc ctank]] \
+        cdev [format %.6g [dict get $osc cdev]] code_bits [dict get $osc code_bits]] \
+        rectifier [dict create multiplicity [dict get $rect multiplicity]] \
+        window [dict filter $window key vhigh vtrim vlow release assert code_min code_max]]
+    dict set files sizing.tcl [join [lmap {key value} $summary {list $key $value}] \n]\n
     dict for {name text} $files {
         write_file [file join $build $name] $text
         puts "cunlink: wrote [file join $build $name]"

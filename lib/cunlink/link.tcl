@@ -5,26 +5,32 @@ namespace eval cunlink::link {
     variable corners_slow {ss_cold ss_hot}
     variable vrect_floor 1.9
 
-    # VRECT window in force
-    variable vh 2.75
-    variable vl 2.15
-
     # comparator thresholds, three sigma
     variable threshold_spread 0.03
-
-    # highest VRECT at 5 mA, as a share of V_H
-    variable ceiling_share 0.95
 
     # stop charge against the window's charge at the kit's best-case MIM corner
     variable cap_bcs 0.9
     variable stop_share 0.25
     variable stop_window 150e-9
+    variable trim_loads {2.5e-3 4e-3 5e-3}
     variable scale_step 0.25
     variable scale_limit 3.0
     variable voc_guess 2.9
     variable rout_guess 170.0
     variable tune_limit 3
     variable tune_tolerance 0.02
+
+    # burst bench: controller delays, the LDO's own current and the comparator filter
+    variable stop_delay 6e-9
+    variable restart_delay 4e-9
+    variable ldo_current 60e-6
+    variable burst_settle 300e-9
+    variable burst_step 0.2e-9
+
+    # STOP rises this long after EN falls, because with STOP at VDD the
+    # hold-down gate saw 3.61 V over a secondary still ringing below GND
+    variable stop_lag 20e-9
+    variable filter_resistance 1.5e3
 }
 
 # Return hv lines for the oscillator and rectifier of a link
@@ -40,14 +46,10 @@ proc cunlink::link::hv_lines {osc rect {mask ""} {result hv_max_v}} {
 #
 # A quarter of what the reservoir holds between the thresholds at their
 # worst, 0.97 V_H and 1.03 V_L, at the best-case capacitor corner.
-proc cunlink::link::stop_charge_limit {reservoir {vh ""} {vl ""}} {
+proc cunlink::link::stop_charge_limit {reservoir vh vl} {
     variable threshold_spread
     variable cap_bcs
     variable stop_share
-    if {$vh eq ""} {
-        set vh $cunlink::link::vh
-        set vl $cunlink::link::vl
-    }
     set span [expr {(1.0 - $threshold_spread)*$vh - (1.0 + $threshold_spread)*$vl}]
     if {$span <= 0.0} {
         return -code error -errorcode {CUNLINK SIZE} [format "the window %.3g to %.3g V closes under a threshold spread of %.0f%%" $vl $vh [expr {$threshold_spread*100}]]
@@ -55,32 +57,60 @@ proc cunlink::link::stop_charge_limit {reservoir {vh ""} {vl ""}} {
     return [expr {$stop_share*$cap_bcs*$reservoir*$span}]
 }
 
-# Write the rows that follow the window, for the sign-off configuration
-proc cunlink::link::window_rows {reservoir} {
-    variable vh
-    variable vl
-    variable ceiling_share
+# Return the loads of the burst bench: the LDO's own current, 1 mA and the largest burst-mode load
+proc cunlink::link::burst_loads {window} {
+    variable ldo_current
+    set largest [format %.4g [expr {[dict get $window release]*(1.0 + $cunlink::window::load_spread)}]]
+    return [list $ldo_current 1e-3 $largest]
+}
+
+# Write one spec row of the sign-off configuration
+proc cunlink::link::row {name figure about unit limit value at cell} {
+    set lines [list {[[spec]]} "name = \"$name\"" "figure = \"$figure\"" "about = \"$about\"" "unit = \"$unit\"" "$limit = $value"]
+    if {$at ne ""} {
+        lappend lines "at = \{$at\}"
+    }
+    lappend lines "cell = \"$cell\"" ""
+    return [join $lines \n]
+}
+
+# Return a TOML list of loads
+proc cunlink::link::load_list {loads} {
+    set items {}
+    foreach load $loads {
+        lappend items "\"[format %g [expr {$load*1e3}]]m\""
+    }
+    return "\[[join $items {, }]\]"
+}
+
+# Write the rows that follow the VRECT window, for the sign-off configuration
+proc cunlink::link::window_rows {reservoir window} {
     variable stop_window
-    set limit [stop_charge_limit $reservoir]
+    variable trim_loads
+    dict with window {}
+    set limit [stop_charge_limit $reservoir $vhigh $vlow]
+    set bursts "iload = [load_list [burst_loads $window]], vth = \[0.97, 1.03\]"
+    set none "iload = [load_list [lrange [burst_loads $window] 0 0]], vth = \[0.97, 1.03\]"
+    set trims "iload = [load_list $trim_loads]"
     return [join [list \
-        "# Rows that follow the VRECT window, written by cunlink size (lib/cunlink/link.tcl)" \
-        "" \
-        {[[spec]]} \
-        {name = "idle_stop_charge"} \
-        {figure = "idle.stop_charge_pc"} \
-        [format {about = "charge drawn from VRECT in the %.0f ns after the enable falls, at most a quarter of 0.9 C_R (0.97 V_H - 1.03 V_L) with V_H = %g V and V_L = %g V"} [expr {$stop_window*1e9}] $vh $vl] \
-        {unit = "pC"} \
-        [format "max = %.2f" [expr {floor($limit*1e14)/100.0}]] \
-        {cell = "rectifier"} \
-        "" \
-        {[[spec]]} \
-        {name = "link_no_burst"} \
-        {figure = "link.vrect_max_v"} \
-        [format {about = "highest VRECT at 5 mA, below %g V_H so that the link does not burst at full load"} $ceiling_share] \
-        {unit = "V"} \
-        [format "max = %.4f" [expr {$ceiling_share*$vh}]] \
-        {at = {iload = "5m"}} \
-        {cell = "rectifier"}] \n]\n
+        "# Rows that follow the VRECT window, written by cunlink size (lib/cunlink/link.tcl)" "" \
+        [row idle_stop_charge idle.stop_charge_pc \
+            [format "charge drawn from VRECT in the %.0f ns after the enable falls, at most a quarter of 0.9 C_R (0.97 V_H - 1.03 V_L) with V_H = %.2f V and V_L = %.2f V" [expr {$stop_window*1e9}] $vhigh $vlow] \
+            pC max [format %.2f [expr {floor($limit*1e14)/100.0}]] "" rectifier] \
+        [row burst_edges burst.en_edges "full-swing enable edges in bursts with only the LDO's own current as load, thresholds 3% low and high" \
+            "" min 2 $none rectifier] \
+        [row burst_vrect_floor burst.vrect_min_v "lowest VRECT in bursts at full drive under ideal comparators, thresholds 3% low and high, loads up to the largest burst-mode load" \
+            V min 1.8 $bursts rectifier] \
+        [row burst_vrect_peak burst.vrect_max_v "highest VRECT in bursts, the peak after a stop included" \
+            V max 2.7 $bursts rectifier] \
+        [row burst_hv_stress burst.hv_max_v "largest voltage across two terminals of any hv MOS of the link in bursts" \
+            V max 3.6 $bursts rectifier] \
+        [row trim_window_high trim.vfilter_max_v [format "highest filtered VRECT at the settled code, at most V_T = %.2f V" $vtrim] \
+            V max [format %.2f $vtrim] $trims rectifier] \
+        [row trim_window_low trim.vfilter_min_v [format "lowest filtered VRECT at the settled code at 5 mA, at least V_L = %.2f V" $vlow] \
+            V min [format %.2f $vlow] {iload = "5m"} rectifier] \
+        [row trim_hv_stress trim.hv_max_v "largest voltage across two terminals of any hv MOS of the link at the settled code" \
+            V max 3.6 $trims rectifier]] \n]
 }
 
 # Write the link bench
@@ -102,30 +132,57 @@ proc cunlink::link::bench {spec osc rect {voc ""} {rout ""}} {
 }
 
 # Write the idle bench
-proc cunlink::link::idle_bench {spec osc rect} {
-    variable vh
-    variable vl
+proc cunlink::link::idle_bench {spec osc rect window} {
     variable stop_window
+    variable stop_lag
     return [cunlink::template idle.sp [dict create \
         TRANSFORMER [string trimright [cunlink::transformer::subckt $spec]] \
         OSC_NETS [join [cunlink::bench::osc_nets $osc]] CODE_DRIVE [cunlink::bench::code_drive $osc] \
-        TEN 1n TENRISE 1.2n TSTOP_EN 100n TSTOP_EN_FALL 100.2n VHIGH $vh VLOW $vl TRAMP 60n \
+        TEN 1n TENRISE 1.2n TSTOP_EN 100n TSTOP_EN_FALL 100.2n STOP_LAG [format %g $stop_lag] \
+        VHIGH [format %.2f [dict get $window vhigh]] VLOW [format %.2f [dict get $window vlow]] TRAMP 60n \
         TSTEP 50p TSTOP 600n TRUN 50n TIDLE 500n TCHARGE [format %g $stop_window] TRESTART 21n \
         HVMAX [hv_lines $osc $rect] \
         HVRESTART [hv_lines $osc $rect restart restart_hv_max_v]]]
 }
 
 # Write the burst bench
-proc cunlink::link::burst_bench {spec osc rect} {
-    variable vh
-    variable vl
+#
+# The run holds two whole cycles at the lightest load with the window at
+# its widest, so that the enable edges can be counted after the settling time.
+proc cunlink::link::burst_bench {spec osc rect window reservoir} {
+    variable stop_delay
+    variable restart_delay
+    variable burst_settle
+    variable burst_step
+    variable stop_lag
+    variable threshold_spread
+    dict with window {}
+    set lightest [lindex [burst_loads $window] 0]
+    set span [expr {(1.0 + $threshold_spread)*$vhigh - (1.0 - $threshold_spread)*$vlow}]
+    set tstop [expr {$burst_settle + 2.0*$reservoir*$span/$lightest + 100e-9}]
+    set join [expr {$stop_delay >= $restart_delay ? "max" : "min"}]
     return [cunlink::template burst.sp [dict create \
         TRANSFORMER [string trimright [cunlink::transformer::subckt $spec]] \
         OSC_NETS [join [cunlink::bench::osc_nets $osc]] CODE_DRIVE [cunlink::bench::code_drive $osc] \
-        VHIGH $vh VLOW $vl \
-        TEN 1n TENRISE 1.2n RDELAY 1k CDELAY 1p TSTEP 50p TSTOP 1u TSETTLE 300n \
-        EDGE_SENSE [cunlink::bench::edge_sense en] EDGES [cunlink::bench::edge_count 300e-9] \
+        VHIGH [format %.2f $vhigh] VLOW [format %.2f $vlow] \
+        STOP_LAG [format %g $stop_lag] TEN 1n TENRISE 1.2n TSTOPDELAY [format %g $stop_delay] TRESTARTDELAY [format %g $restart_delay] JOIN $join \
+        TSTEP [format %g $burst_step] TSTOP [format %.3g $tstop] TSETTLE [format %g $burst_settle] \
+        EDGE_SENSE [cunlink::bench::edge_sense en] EDGES [cunlink::bench::edge_count $burst_settle] \
         HVMAX [hv_lines $osc $rect]]]
+}
+
+# Write the trim bench: the link at the code that the trim settles on
+proc cunlink::link::trim_bench {spec osc rect window} {
+    variable periods
+    variable filter_resistance
+    dict with window {}
+    return [cunlink::template trim.sp [dict create \
+        TRANSFORMER [string trimright [cunlink::transformer::subckt $spec]] \
+        OSC_NETS [join [cunlink::bench::osc_nets $osc]] CODE_DRIVE [cunlink::bench::code_drive $osc] \
+        VTRIM [format %.2f $vtrim] VLOW [format %.2f $vlow] CODE_MIN $code_min CODE_MAX $code_max \
+        RFILTER [format %g $filter_resistance] CFILTER [format %g [expr {$cunlink::window::filter/$filter_resistance}]] \
+        TEN 1n TENRISE 1.2n TSTEP 50p TSTOP 300n TMEASURE 240n PERIODS $periods LASTRISE [expr {$periods + 1}] \
+        HVMAX [hv_lines $osc $rect steady]]]
 }
 
 # Run a link deck alone at a corner with parameters
@@ -150,8 +207,6 @@ proc cunlink::link::write_cells {folder cells} {
 proc cunlink::link::codesign {spec build} {
     variable corners_slow
     variable vrect_floor
-    variable vh
-    variable ceiling_share
     variable scale_step
     variable scale_limit
     variable tune_limit
@@ -228,9 +283,9 @@ proc cunlink::link::codesign {spec build} {
     foreach row $history {
         lappend notes [list "Co-design step [dict get $row step]" \
             [format "oscillator scale %.2f (NMOS %.0f um, PMOS %.0f um), tank %.2f pF" [dict get $row scale] [dict get $row wn] [dict get $row wp] [expr {[dict get $row ctank]*1e12}]] \
-            [format "f_osc %.0f MHz and VRECT %.3f V at tt; lowest VRECT at 5 mA %.3f V (%s) against %.2f V; highest %.3f V at ff_cold against %g V_H = %.3f V" \
+            [format "f_osc %.0f MHz and VRECT %.3f V at tt; lowest VRECT at 5 mA %.3f V (%s) against %.2f V; highest %.3f V at ff_cold, which the drive code trims" \
                 [dict get $row fosc] [dict get $row vrect_tt] [dict get $row weakest] [dict get $row weak_corner] $vrect_floor \
-                [dict get $row fast] $ceiling_share [expr {$vh*$ceiling_share}]]]
+                [dict get $row fast]]]
     }
     lappend notes [list "Link at tt" [format "V_oc %.3f V, R_out %.0f ohm" $voc $rout] \
         "from VRECT at 1 and 5 mA; the link bench starts VRECT there, so it measures the steady state and not a start from a far-off voltage"]

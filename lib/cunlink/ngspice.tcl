@@ -156,9 +156,16 @@ proc cunlink::ngspice::figures {output names} {
 }
 
 # Run several decks at once, each in its own folder, and return their outputs
-proc cunlink::ngspice::run_many {jobs width} {
+#
+# With a variable name as third argument, a failed run goes into that
+# dictionary with its message instead of stopping every other run.
+proc cunlink::ngspice::run_many {jobs width {failures ""}} {
     variable program
     variable kit
+    if {$failures ne ""} {
+        upvar 1 $failures failed
+        set failed [dict create]
+    }
     if {[auto_execok $program] eq ""} {
         return -code error -errorcode {CUNLINK NGSPICE} "ngspice is not on PATH"
     }
@@ -179,7 +186,13 @@ proc cunlink::ngspice::run_many {jobs width} {
         foreach job $running {
             lassign $job name deck folder
             if {[file exists [file join $folder status]]} {
-                dict set outputs $name [finish $folder]
+                if {$failures eq ""} {
+                    dict set outputs $name [finish $folder]
+                } elseif {[catch {finish $folder} output]} {
+                    dict set failed $name $output
+                } else {
+                    dict set outputs $name $output
+                }
             } else {
                 lappend still $job
             }

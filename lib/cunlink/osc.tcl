@@ -22,6 +22,7 @@ namespace eval cunlink::osc {
     variable delay_width_n 2.0
     variable delay_width_p 4.0
     variable delay_plate 8.0
+    variable keeper_width 4.0
 
     # cap_cmim, typical kit values
     variable cmim_area 1.5e-15
@@ -148,7 +149,7 @@ proc cunlink::osc::size {spec unit {scale 1.0} {ctank ""}} {
     set slice_width [expr {round($wf/$units/$width_grid)*$width_grid}]
     lappend notes [list "Drive code" [format "%d bits, slice k of 2^k fingers of %.2f um, %.1f um at full code %d" \
         $code_bits $slice_width [expr {$units*$slice_width}] $units] \
-        "binary-weighted footer slices, each an hv NMOS switch with its own gate pin CODEk, so that one code step is 1/$units of the footer; near the code that holds VRECT at 5 mA at ff_cold a step of 1/31 moved VRECT by more than the 50 mV that the trim window allows, so five bits are too few (doc/link_study.md gives the steps of every code)"]
+        "binary-weighted footer slices, each an hv NMOS switch with its own gate pin CODEk, so that one code step is 1/$units of the footer; with five bits one step at 5 mA at ff_cold would move VRECT by up to 58 mV between the codes that the trim settles on (codes 10 to 12 of six bits in doc/link_study.md), more than the 50 mV that the trim window allows"]
     lappend notes [list "Lengths" "NMOS $length_n um, PMOS $length_p um" "kit minimum for the hv devices, least capacitance"]
 
     # start pulse from a delayed, inverted EN
@@ -160,6 +161,9 @@ proc cunlink::osc::size {spec unit {scale 1.0} {ctank ""}} {
     set wk [expr {$ng_k*$finger}]
     lappend notes [list "Start pulse stack" [format "2 x %.0f um (%d x %.0f um)" $wk $ng_k $finger] \
         "pulls LP_N low while EN is high and its delayed inverse ENDB is still high, so the balanced pair starts within a few ns instead of waiting for noise; a dummy stack on LP_P, whose lower gate is grounded, matches the loading while EN is high"]
+    variable keeper_width
+    lappend notes [list "Dummy stack keeper" [format "%.0f um NMOS from KICKD to GND, gate on E1" $keeper_width] \
+        "holds the dummy stack's middle node at GND while EN is low; left floating it was pulled below GND by the ringing primary, and LP_P to KICKD reached 3.69 V in bursts at ss_cold and 3.77 V after a stop at tt. E1 falls one inverter after EN rises, so the keeper barely loads LP_P during the start pulse"]
     set cdelay [cmim_capacitance $delay_plate $delay_plate]
     lappend notes [list "Pulse delay chain" [format "3 inverters, NMOS %.0f um, PMOS %.0f um, %.0f fF on E1 and E2" $delay_width_n $delay_width_p [expr {$cdelay*1e15}]] \
         "the plates set the pulse near a nanosecond and swamp the Miller kick of a fast EN edge, which drove long-channel inverters 0.3 V past the rails"]
@@ -196,6 +200,7 @@ proc cunlink::osc::size {spec unit {scale 1.0} {ctank ""}} {
         [device MK2 sg13_hv_nmos $wk $length_n $ng_k KICK ENDB GND GND] \
         [device MKD1 sg13_hv_nmos $wk $length_n $ng_k LP_P EN KICKD GND] \
         [device MKD2 sg13_hv_nmos $wk $length_n $ng_k KICKD GND GND GND] \
+        [device MKK sg13_hv_nmos $keeper_width $length_n 1 KICKD E1 GND GND] \
         [device MI1P sg13_hv_pmos $delay_width_p $length_n 1 E1 EN VDD VDD] \
         [device MI1N sg13_hv_nmos $delay_width_n $length_n 1 E1 EN GND GND] \
         [device MI2P sg13_hv_pmos $delay_width_p $length_n 1 E2 E1 VDD VDD] \

@@ -6,7 +6,7 @@ Three cells of the link are built, each with its layout, extraction and benches:
 
 | Cell | Contents | Ports |
 |---|---|---|
-| `power_osc` | complementary cross-coupled hv pair with no tail source, NMOS footer switch as the enable, start pulse on EN, split `cap_cmim` tank, p+ guard ring | VDD GND EN LP_P LP_N |
+| `power_osc` | complementary cross-coupled hv pair with no tail source, NMOS footer split into six binary-weighted slices (the drive code, one gate pin each), start pulse on EN, split `cap_cmim` tank, p+ guard ring | VDD GND EN CODE0 to CODE5 LP_P LP_N |
 | `rectifier` | full-wave bridge of cross-coupled hv NMOS and hv PMOS whose gates are coupled from the opposite secondary node through 1 pF, held within a threshold of VRECT by a diode-connected PMOS clamp and at VRECT through rppd, gate reset PMOS to VRECT while EN is low, split secondary capacitor, hold-down NMOS on STOP, p+ guard ring | LS_P LS_N VRECT GND STOP EN |
 | `reservoir` | 120 pF `cap_cmim` array | VRECT GND |
 
@@ -75,13 +75,16 @@ Every ngspice run of the tool gets a copy of the kit's `.spiceinit` beside its d
 | Bench | Circuit | Figures | Project rows |
 |---|---|---|---|
 | osc | `power_osc` into 200 Ω parallel to 8 pF | fosc_mhz, idd_ma, pload_mw, efficiency_pct, start_ns, hv_max_v, en_low_current_ua | fosc 200 to 600 MHz, hv_max_v at most 3.6 V, en_low_current_ua at most 10 µA, start_ns at most 8 ns |
-| link | `power_osc`, transformer, `rectifier`, `reservoir`, DC load, no controller | vrect_v, vrect_min_v, vrect_max_v, ripple_mvpp, efficiency_pct (VDD to VRECT), fosc_mhz, hv_max_v | hv_max_v at most 3.6 V from 2.5 to 6 mA, vrect_min_v at least 1.9 V and vrect_max_v at most 0.95 V_H at 5 mA |
+| link | `power_osc` at a fixed code (full drive unless set), transformer, `rectifier`, `reservoir`, DC load, no controller | vrect_v, vrect_min_v, vrect_max_v, ripple_mvpp, efficiency_pct (VDD to VRECT), fosc_mhz, hv_max_v | at full drive, hv_max_v at most 3.6 V from 2.5 to 6 mA and vrect_min_v at least 1.9 V at 5 mA |
+| trim | the link at the code that the trim settles on, found by a search over fixed codes, VRECT seen through the comparator filter | settled_code, vrect_v, vfilter_min_v, vfilter_max_v, ripple_mvpp, efficiency_pct, fosc_mhz, hv_max_v | vfilter_max_v at most V_T at 2.5, 4 and 5 mA, vfilter_min_v at least V_L at 5 mA, hv_max_v at most 3.6 V |
 | idle | the link started from idle at V_L, stopped at V_H and held there | stop_charge_pc (drawn from VRECT in the 150 ns after EN falls), idle_ua (400 ns later), restart_hv_max_v (first 20 ns from idle), hv_max_v | stop_charge_pc at most a quarter of 0.9 C_R (0.97 V_H - 1.03 V_L), restart_hv_max_v at most 3.6 V, idle_ua at most 10 µA |
-| burst | the link under an ideal window comparator on VRECT, EN from rail to rail and STOP its inverse | vrect_min_v, vrect_max_v, en_edges (passes from below 10% to above 90% of VDD or back, after 300 ns), hv_max_v | vrect_min_v at least 1.8 V with the thresholds 3% low and high |
+| burst | the link at full drive under an ideal window comparator on VRECT, with the controller's stop and restart delays, EN from rail to rail and STOP its inverse, raised 20 ns late | vrect_min_v, vrect_max_v, en_edges (passes from below 10% to above 90% of VDD or back, after 300 ns), hv_max_v | at thresholds 3% low and high: en_edges at least 2 with only the LDO's own 60 µA, and up to the largest burst-mode load vrect_min_v at least 1.8 V, vrect_max_v at most 2.7 V and hv_max_v at most 3.6 V |
 
-The window in force is V_H = 2.75 V and V_L = 2.15 V (`lib/cunlink/link.tcl`). `cunlink size` writes the rows that follow it, the stop charge (12.24 pC for this window and the 120.1 pF reservoir) and the 0.95 V_H ceiling, to `build/supply_tile/window.toml`, which `signoff/cunlink.toml` includes.
+## Drive code and VRECT window
 
-`make link-study` writes `doc/link_study.md`: VRECT against load at each corner, the open-circuit voltage and output resistance, the largest bursting load and its restart dip, the efficiency, the ripple against the hold-up bound, whether the VRECT window closes, the stop charge and restart stress per corner, the bursts at the window in force and at the revised thresholds (V_H = 2.35 V, V_L = 2.05 V), and the rectifiers that were tried for the stop charge, each rebuilt from its sizing options.
+The controller holds VRECT in a window in one of two modes, chosen by the LDO's load sense. At light load the link bursts at full drive between V_L and V_H. Above the load threshold it runs continuously, and the controller trims the drive code to hold VRECT between V_L and the trim threshold V_T. `make link-study` runs the link bench at every code from 1 to 63, at every corner and at 0 to 6 mA, on the schematics of the current sizing. It writes `doc/link_study.md` and the record `doc/link_study.tcl`. From that record `cunlink size` chooses V_H, V_T, V_L, the load threshold and the code set, writes each condition with its margin to `build/supply_tile/sizing.md` and writes the rows that follow the window to `build/supply_tile/window.toml`, which `signoff/cunlink.toml` includes. `cunlink size` refuses a record made on other netlists, so after a change of the cells you run `make link-study` again (about an hour on 8 cores) and commit both files.
+
+WINDOWSUMMARY
 
 ## Link analysis
 
