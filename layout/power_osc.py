@@ -26,6 +26,7 @@ TOPOLOGY = {
     "MK2": ("sg13_hv_nmos", {"d": "KICK", "g": "ENDB", "s": "GND", "b": "GND"}),
     "MKD1": ("sg13_hv_nmos", {"d": "LP_P", "g": "EN", "s": "KICKD", "b": "GND"}),
     "MKD2": ("sg13_hv_nmos", {"d": "KICKD", "g": "GND", "s": "GND", "b": "GND"}),
+    "MKK": ("sg13_hv_nmos", {"d": "KICKD", "g": "E1", "s": "GND", "b": "GND"}),
     "MI1P": ("sg13_hv_pmos", {"d": "E1", "g": "EN", "s": "VDD", "b": "VDD"}),
     "MI1N": ("sg13_hv_nmos", {"d": "E1", "g": "EN", "s": "GND", "b": "GND"}),
     "MI2P": ("sg13_hv_pmos", {"d": "E2", "g": "E1", "s": "VDD", "b": "VDD"}),
@@ -72,6 +73,12 @@ CHAIN_GAP = 1.0
 CHAIN_WELL_GAP = 1.3
 CHAIN_PAD = 0.3
 CHAIN_RAIL = 0.3
+
+# keeper beside the dummy kick stack, um
+KEEPER_RISER = 0.3
+KEEPER_PAD = 0.3
+KEEPER_TOP = 0.3
+KEEPER_CLEAR = 0.3
 
 # code and enable tracks under the ring, um
 TRACK_WIDTH = 0.3
@@ -152,6 +159,10 @@ def read_sizes(path):
                  f"got {sizes[pmos]['l']} and {sizes[nmos]['l']} um")
         if place.snap(sizes[pmos]["l"]) / 2 - 0.07 < 0.15:
             fail(f"{pmos} is {sizes[pmos]['l']} um long; the delay chain's gate contacts need at least 0.44 um")
+    keeper = sizes["MKK"]
+    if keeper["ng"] != 1 or keeper["m"] != 1:
+        fail(f"MKK must be a single finger (ng=1, m=1) to fit beside the dummy kick stack, "
+             f"got ng={keeper['ng']} m={keeper['m']}")
     for name in ("CT1", "CD1"):
         cap = sizes[name]
         if min(cap["w"], cap["l"]) < 1.14 or cap["w"] * cap["l"] > 5625.0:
@@ -244,6 +255,7 @@ class Floorplan:
             (Device(pmos, sizes[pmos], "VDD", "OUT", "IN"), Device(nmos, sizes[nmos], "GND", "OUT", "IN"))
             for pmos, nmos in STAGES
         ]
+        self.keeper = Device("MKK", sizes["MKK"], "GND", "KICKD", "E1")
         self.report = []
         self.plan_x()
         self.plan_rows()
@@ -252,6 +264,7 @@ class Floorplan:
         self.plan_buses()
         self.plan_chain()
         self.plan_loads()
+        self.plan_keeper()
         self.plan_tank()
 
     def plan_x(self):
@@ -445,6 +458,34 @@ class Floorplan:
                            f"{self.load_x + load['w']:.2f} um and mirrored, y {self.load_y:.2f} to "
                            f"{self.load_y + load['l']:.2f} um")
 
+    def plan_keeper(self):
+        """MKK level with the top of the dummy kick row, between its gate stack and the axis, under the CD1 feed."""
+        keeper = self.keeper
+        half = keeper.row_length(1) / 2
+        self.keeper_gate = place.snap(self.feed[0] + KEEPER_RISER)
+        self.keeper_y0 = place.snap(self.kick_y1 - keeper.finger_width)
+        left, right = self.keeper_gate - half, self.keeper_gate + half
+
+        # check the height under the top of the kick row
+        room = self.kick_y1 - self.ring_inner_low - KEEPER_CLEAR - place.MosRow.POLY_EXTENSION
+        if keeper.finger_width > room:
+            fail(f"MKK is {keeper.finger_width} um wide, more than the {room:.2f} um between the guard ring "
+                 f"and the top of the kick row")
+
+        # Stop the drain stack short of the Activ top, because the gate pad above it is on Metal2 too.
+        self.keeper_drain = (max(self.keeper_y0, self.kick_high[0]), place.snap(self.kick_y1 - KEEPER_TOP))
+        if self.keeper_drain[1] - self.keeper_drain[0] < 0.4:
+            fail(f"MKK is {keeper.finger_width} um wide, too narrow to reach the KICKD bus of the kick row")
+
+        # check the room beside the axis and under the feed
+        if left < -self.stack_inner + KEEPER_CLEAR or right > -(0.35 + KEEPER_CLEAR):
+            fail(f"MKK spans x {left:.2f} to {right:.2f} um, outside the room between the kick gate stack "
+                 f"and the axis tap")
+        if self.keeper_gate + KEEPER_RISER / 2 > self.feed[2]:
+            fail(f"the E1 riser of MKK at x {self.keeper_gate:.2f} um misses the CD1 feed stack")
+        self.report.append(f"keeper MKK at x {left:.2f} to {right:.2f} um, y {self.keeper_y0:.2f} to "
+                           f"{self.kick_y1:.2f} um, gated from the CD1 feed")
+
     def feed_low(self, ground_top, crossing_top):
         """Lowest edge of the load feeds, a TopMetal1 space over the GND stripe and clear of the TAIL crossing."""
         return place.snap(max(ground_top + TM1_SPACE, crossing_top + 0.21))
@@ -479,6 +520,7 @@ class Floorplan:
         right = self.draw_half(canvas.mirrored(), 1, "LP_N", False)
         self.draw_common(canvas, left, right)
         self.draw_chain(canvas)
+        self.draw_keeper(canvas)
         pads = [pad for stubs in (left, right) for pad in itertools.chain(*stubs.values())]
         self.draw_load(canvas, "CD1", pads)
         self.draw_load(canvas.mirrored(), "CD2", pads)
@@ -701,6 +743,30 @@ class Floorplan:
         view.rect("Metal3", -self.edge_outer, low[0], placed[1].x1, low[1])
         view.vias("Metal3", -self.edge_outer, low[0], -self.edge_inner, low[1])
         view.rect("Metal3", placed[1].x0, high[0], -self.row_inner, high[1])
+
+    def draw_keeper(self, view):
+        """MKK with KICKD on its outer strip, GND on its inner strip and E1 on a gate bar above."""
+        keeper = self.keeper
+        half = keeper.row_length(1) / 2
+        gate = self.keeper_gate
+        row = place.MosRow(view, keeper.kind, 1, keeper.finger_width, keeper.length, gate - half, self.keeper_y0)
+        center = sum(row.gates[0]) / 2
+        if abs(center - gate) > 0.006 or len(row.strips) != 2:
+            fail(f"{keeper.kind} PCell put the MKK gate at x {center:.3f} um, not {gate:.3f} um")
+        drain, source = row.strips
+
+        # take the drain up to the KICKD bus of the dummy stack
+        low, high = self.keeper_drain
+        view.stack("Metal1", "Metal3", drain - 0.15, low, drain + 0.15, high)
+        view.rect("Metal3", -self.row_inner - 0.01, self.kick_high[0], drain + 0.15, self.kick_high[1])
+
+        # tie the source down to the guard ring
+        view.rect("Metal1", source - place.MosRow.STRAP_M1 / 2, self.ring_bottom,
+                  source + place.MosRow.STRAP_M1 / 2, row.y1)
+
+        # bring E1 down from the CD1 feed to the gate bar
+        pad = row.gate(view, "top", (gate - KEEPER_PAD, gate + KEEPER_PAD), metal="Metal2")
+        view.rect("Metal2", gate - KEEPER_RISER / 2, pad[0], gate + KEEPER_RISER / 2, self.feed[1] + KEEPER_RISER)
 
     def draw_common(self, canvas, left, right):
         gate_pads = left["LPG"] + right["LPG"]
