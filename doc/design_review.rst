@@ -225,7 +225,12 @@ the order of work that will cover it.
        largest burst stress found in this work sat across the secondary
        hold-down, whose gate rose to VDD with the stop while the secondary
        still rang below GND, so the benches raise STOP 20 ns after EN
-       falls, a timing that ``level_shift`` must keep. FIG19. Resuming at
+       falls, a timing that ``level_shift`` must keep. The dummy start-pulse
+       stack of ``power_osc`` reached 3.69 V in bursts, so its middle node
+       now has a keeper to GND. In the link study of this commit the burst
+       runs stay at or below 3.569 V and the idle runs at or below 3.560 V
+       on the schematics, and the peak after a stop reaches 2.701 V at
+       ff_cold with the thresholds 3% high, 1 mV over. Resuming at
        the last code is not covered yet (``burst_ctrl``, step 8 of the
        order of work).
    * - 20
@@ -245,7 +250,10 @@ the order of work that will cover it.
        (lib/cunlink/window.tcl, tests/window.test). The trim bench finds
        the code that the trim settles on at 2.5, 4 and 5 mA at every
        corner (rows ``trim_window_high``, ``trim_window_low`` and
-       ``trim_hv_stress``). FIG20. The count of code changes in the steady
+       ``trim_hv_stress``). In the link study of this commit the tool chose
+       V_H = 2.45 V, V_T = 2.32 V, V_L = 2.01 V and the codes 3 to 63, which
+       meet conditions (i) to (iv) and miss (v) by 112 mV (listed in
+       signoff/pending). The count of code changes in the steady
        bench is not covered yet (``link_core``, step 9).
    * - 21
      - The soft-start does not bound the rise of VRECT. At the lowest code
@@ -257,7 +265,8 @@ the order of work that will cover it.
        VDD.
      - Not covered yet: the start-up bench of ``ldo`` (step 7) and
        vout_peak_v of the startup bench (step 9). The link study gives the
-       start time of the oscillator at the lowest code of the set. FIG21.
+       start time of the oscillator at the lowest code of the set, 1.5 to
+       6.6 ns over the corners on the schematics.
    * - 22
      - LIGHT comes from the LDO on VRECT (1.84 to 2.8 V in burst mode) and
        would reach the 1.5 V standard cells unshifted. It is undefined
@@ -278,4 +287,7 @@ the order of work that will cover it.
      - ``cunlink size`` writes the limit of row ``idle_stop_charge`` from
        the chosen window as 0.25 × 0.9 C_R (0.97 V_H − 1.03 V_L), and the
        idle bench measures the charge at every corner. tests/bench.test
-       checks the arithmetic at two windows and in the written row. FIG23.
+       checks the arithmetic at two windows and in the written row. The limit
+       is 8.28 pC for the chosen window (the row holds 8.27 pC, rounded
+       down), and the link study of this commit
+       measured 0.99 to 6.04 pC on the schematics.

@@ -26,11 +26,7 @@ RRESTARTPATH run_restart 0 50
 BEN en_ideal 0 V = min(@JOIN@(v(run_stop), v(run_restart)), v(start))
 REDGE en_ideal en 200
 CEDGE en 0 1p
-* STOP, the inverse of EN, rises only once the secondary has rung down
-ELAGBUFFER en_buffer 0 en 0 1
-TSTOPLAG en_buffer 0 en_lag 0 z0=50 td=@STOP_LAG@
-RSTOPLAG en_lag 0 50
-BSTOP stop 0 V = v(vdd) - max(v(en), v(en_lag))
+@STOP_HOLD@
 @EDGE_SENSE@
 
 .control

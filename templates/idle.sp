@@ -7,11 +7,7 @@ Xosc @OSC_NETS@ power_osc
 @CODE_DRIVE@
 Xtx lp_p lp_n ls_p ls_n transformer
 Xrect ls_p ls_n vrect 0 stop en rectifier
-* STOP, the inverse of EN, rises only once the secondary has rung down
-ELAGBUFFER en_buffer 0 en 0 1
-TSTOPLAG en_buffer 0 en_lag 0 z0=50 td=@STOP_LAG@
-RSTOPLAG en_lag 0 50
-BSTOP stop 0 V = v(vdd) - max(v(en), v(en_lag))
+@STOP_HOLD@
 VRECT vrect 0 PWL(0 {vlow} @TRAMP@ {vhigh})
 
 .control

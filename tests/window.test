@@ -124,6 +124,20 @@ test window-condition-iv-hand {the restart dip of 8 ns at 1.95 mA into 108 pF is
     format %.4f $margin
 } -result 0.0150
 
+test window-condition-ii-step-just-past {a code step of 51 mV at 5 mA next to the settled code misses condition (ii) by 1 mV} -body {
+    set figures [made_up tt]
+    set code [cunlink::window::settle $figures tt {1 63} 5e-3 2.3]
+    set below [dict get $figures "tt $code 5e-3" vrect_v]
+    foreach load $cunlink::window::loads {
+        set shift [expr {$below + 0.051 - [dict get $figures "tt [expr {$code + 1}] 5e-3" vrect_v]}]
+        foreach key {vrect_v vrect_min_v vrect_max_v} {
+            dict set figures "tt [expr {$code + 1}] $load" $key [expr {[dict get $figures "tt [expr {$code + 1}] $load" $key] + $shift}]
+        }
+    }
+    set window [dict create vhigh 2.6 vtrim 2.3 vlow 1.6 release 1.5e-3 assert 1e-3 code_min 1 code_max 63]
+    format %.4f [lindex [dict get [cunlink::window::evaluate $figures tt 120e-12 $window] ii] 0]
+} -result -0.0010
+
 test window-condition-order {V_T above V_H fails the threshold order} -body {
     set window [dict create vhigh 2.3 vtrim 2.4 vlow 2.0 release 1.5e-3 assert 1e-3 code_min 1 code_max 63]
     expr {[lindex [dict get [cunlink::window::evaluate [made_up tt] tt 120e-12 $window] order] 0] < 0}
@@ -149,11 +163,37 @@ test window-choose-open {a link whose no-load VRECT is low at one corner leaves 
     expr {[llength $missed] > 0}
 } -result 1
 
+# V_H against the overshoot after a stop
+#   lowest no-load VRECT 2.8 V: (2.8 - 0.05)/1.03 = 2.669 V, so V_H = 2.66 V without an overshoot;
+#   with 200 mV of overshoot and 40 mV of margin: (2.7 - 0.2 - 0.04)/1.03 = 2.388 V, so V_H = 2.38 V
+test window-vhigh-overshoot {a measured overshoot after a stop lowers V_H so that the peak stays at 2.7 V} -body {
+    set figures [made_up tt]
+    list [dict get [cunlink::window::candidate $figures tt 120e-12 1.5e-3 63 1 0.0] vhigh] \
+        [dict get [cunlink::window::candidate $figures tt 120e-12 1.5e-3 63 1 0.2] vhigh]
+} -result {2.66 2.38}
+
+test window-peak-just-past {a peak 1 mV over 2.7 V misses condition (iv)} -body {
+    set window [dict create vhigh 2.5 vtrim 2.3 vlow 2.1 release 1.5e-3 assert 1e-3 code_min 1 code_max 63 overshoot [expr {2.701 - 1.03*2.5}]]
+    format %.4f [lindex [dict get [cunlink::window::evaluate [made_up tt] tt 120e-12 $window] iv] 0]
+} -result -0.0010
+
 # Expected efficiency to VOUT, hand calculation
 #   12% x 1.5 V / 2.1 V x 0.98 = 8.40%
 test window-to-vout-hand {12% to VRECT at 2.1 V gives 8.40% to VOUT} -body {
     format %.2f [cunlink::window::to_vout 12.0 2.1 1.5]
 } -result 8.40
+
+# Overshoot after a stop from burst runs
+#   V_H 2.5 V: the highest VRECT is 2.70 V, and 2.70 - 1.03 x 2.5 = 125 mV
+test window-overshoot-order {the highest peak is found in either order of the runs} -body {
+    set low [list "burst tt 1e-3 0.97" "vrect_max_v = 2.50"]
+    set high [list "burst tt 1e-3 1.03" "vrect_max_v = 2.70"]
+    list [format %.3f [cunlink::study::overshoot [concat $low $high] 2.5]] [format %.3f [cunlink::study::overshoot [concat $high $low] 2.5]]
+} -result {0.125 0.125}
+
+test window-overshoot-missing {a burst run without its highest VRECT is an error} -body {
+    cunlink::study::overshoot [list "burst tt 1e-3 0.97" "vrect_min_v = 2.0"] 2.5
+} -returnCodes error -result {ngspice printed no figure 'vrect_max_v'}
 
 # Study record
 test window-record-missing {a missing study record is an error that names the command to run} -body {

@@ -157,3 +157,18 @@ proc cunlink::bench::edge_count {from} {
         "let swing_flips = swing_step*swing_late" \
         "let en_edges = mean(swing_flips)*length(swing_flips)"] \n]
 }
+
+# Write STOP as the inverse of EN, held low until a lag after EN last fell
+#
+# A source charges the hold node within about 0.1 ns while EN is high,
+# and it falls to half of VDD in the lag through its resistor, so a burst
+# shorter than the lag still keeps STOP low for the whole lag. Both parts are
+# smooth, because a switch model here stopped one burst run on a time step.
+proc cunlink::bench::stop_hold {lag} {
+    return [join [list \
+        "* STOP, the inverse of EN, rises only once the secondary has rung down" \
+        "BHOLD 0 hold I = 10m*v(en)/v(vdd)*(v(vdd) - v(hold))" \
+        "RHOLD hold 0 [format %.4g [expr {$lag/(1e-12*log(2.0))}]]" \
+        "CHOLD hold 0 1p" \
+        "BSTOP stop 0 V = 0.5*v(vdd)*(1 - tanh((v(hold) - 0.5*v(vdd))/0.05))"] \n]
+}

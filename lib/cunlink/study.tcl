@@ -175,9 +175,38 @@ proc cunlink::study::record {path netlists grid window results} {
     }
     lappend lines "\}"
     lappend lines [list failures [dict get $grid failures]]
-    lappend lines [list window [dict filter $window key vhigh vtrim vlow release assert code_min code_max]]
+    lappend lines [list window [dict filter $window key vhigh vtrim vlow release assert code_min code_max overshoot]]
     lappend lines [list results $results]
     cunlink::write_file $path [join $lines \n]\n
+}
+
+# Return the burst runs of a window at every corner, load and threshold scale
+proc cunlink::study::burst_jobs {spec osc rect window capacitance paths folder} {
+    variable thresholds
+    set bench [cunlink::link::burst_bench $spec $osc $rect $window $capacitance]
+    set jobs {}
+    foreach corner [dict get $spec corners] {
+        foreach load [cunlink::link::burst_loads $window] {
+            foreach scale $thresholds {
+                lappend jobs [list "burst $corner $load $scale" \
+                    [deck $spec $bench $corner $paths [dict create iload $load vth $scale]] \
+                    [file join $folder burst_${corner}_${load}_$scale]]
+            }
+        }
+    }
+    return $jobs
+}
+
+# Return the highest VRECT of a set of burst runs less the upper threshold 3% high
+#
+# The peak after a stop is highest with both thresholds 3% high, so the
+# overshoot is counted from 1.03 V_H whatever the scale of the run that gave it.
+proc cunlink::study::overshoot {outputs vhigh} {
+    set peak -Inf
+    dict for {name output} $outputs {
+        set peak [expr {max($peak, [dict get [cunlink::ngspice::figures $output vrect_max_v] vrect_max_v])}]
+    }
+    return [expr {$peak - (1.0 + $cunlink::link::threshold_spread)*$vhigh}]
 }
 
 # Run the benches at the chosen window and write the record and the report
@@ -198,33 +227,40 @@ proc cunlink::study::finish {spec build options sized grid} {
     }
     dict set grid figures $figures
 
-    # choose the window
+    # choose the window, run its bursts, and choose again with the overshoot after a stop
     set whole [cunlink::window::whole_codes $figures $corners $code_max]
-    set choice [cunlink::window::choose $figures $corners $capacitance $code_max $whole]
-    set window [dict get $choice chosen window]
-    dict set window whole $whole
-    dict set window dwell [cunlink::window::dwell $figures $corners $capacitance $window]
-    puts [format "cunlink: study: window V_H %.2f V, V_T %.2f V, V_L %.2f V, release %.2f mA, codes %d to %d" \
-        [dict get $window vhigh] [dict get $window vtrim] [dict get $window vlow] [expr {[dict get $window release]*1e3}] \
-        [dict get $window code_min] $code_max]
+    set paths [dict get $sized paths]
+    set overshoot 0.0
+    foreach pass {1 2} {
+        set choice [cunlink::window::choose $figures $corners $capacitance $code_max $whole $overshoot]
+        set window [dict get $choice chosen window]
+        dict set window whole $whole
+        dict set window overshoot $overshoot
+        dict set window dwell [cunlink::window::dwell $figures $corners $capacitance $window]
+        puts [format "cunlink: study: pass %d, window V_H %.2f V, V_T %.2f V, V_L %.2f V, release %.2f mA, codes %d to %d" \
+            $pass [dict get $window vhigh] [dict get $window vtrim] [dict get $window vlow] [expr {[dict get $window release]*1e3}] \
+            [dict get $window code_min] $code_max]
+        if {$pass == 2} {
+            break
+        }
+        set bursts [burst_jobs $spec $osc $rect $window $capacitance $paths [file join $runs first]]
+        puts "cunlink: study: [llength $bursts] burst runs at the first window, $width at a time"
+        set found [cunlink::ngspice::run_many $bursts $width failed]
+        if {[dict size $failed]} {
+            cunlink::fail "burst runs at the first window failed: [join [dict keys $failed] {, }]"
+        }
+        set overshoot [overshoot $found [dict get $window vhigh]]
+        puts [format "cunlink: study: largest overshoot after a stop %.0f mV" [expr {$overshoot*1e3}]]
+    }
 
     # benches at the window
-    set paths [dict get $sized paths]
     set benches [dict create \
-        burst [cunlink::link::burst_bench $spec $osc $rect $window $capacitance] \
         idle [cunlink::link::idle_bench $spec $osc $rect $window] \
         trim [cunlink::link::trim_bench $spec $osc $rect $window] \
         osc [cunlink::bench::osc $spec $osc] \
         link [cunlink::link::bench $spec $osc $rect [dict get $design voc] [dict get $design rout]]]
-    set jobs {}
+    set jobs [burst_jobs $spec $osc $rect $window $capacitance $paths [file join $runs window]]
     foreach corner $corners {
-        foreach load [cunlink::link::burst_loads $window] {
-            foreach scale $thresholds {
-                lappend jobs [list "burst $corner $load $scale" \
-                    [deck $spec [dict get $benches burst] $corner $paths [dict create iload $load vth $scale]] \
-                    [file join $runs window burst_${corner}_${load}_$scale]]
-            }
-        }
         lappend jobs [list "idle $corner" [deck $spec [dict get $benches idle] $corner $paths {}] [file join $runs window idle_$corner]]
         foreach load $cunlink::link::trim_loads {
             lappend jobs [list "trim $corner $load" [deck $spec [dict get $benches trim] $corner $paths [dict create iload $load]] \
@@ -323,13 +359,14 @@ proc cunlink::study::markdown {spec specfile design grid choice window results} 
         [format "| LIGHT asserted below | %.2f mA |" [expr {$assert*1e3}]] [format "| LIGHT released above | %.2f mA |" [expr {$release*1e3}]] \
         [format "| Comparator input filter on V_L and V_T | %.1f ns |" [expr {$cunlink::window::filter*1e9}]] \
         "| Code set | $code_min to $code_max |" [format "| Code dwell | %.0f ns |" [expr {$dwell*1e9}]] \
-        [format "| Stop-charge limit | %.2f pC |" $limit] "" \
+        [format "| Stop-charge limit | %.2f pC |" $limit] \
+        [format "| Overshoot after a stop, first burst runs | %.0f mV |" [expr {$overshoot*1e3}]] "" \
         "| Condition | Margin (mV) | Figures |" "|---|---|---|"
     dict for {key check} $checks {
         lassign $check margin words
         lappend lines [format "| %s | %+.0f | %s |" [dict get $names $key] [expr {$margin*1e3}] $words]
     }
-    lappend lines "" "The tool tries each load release in turn and keeps the first window that meets every condition, or else the one that misses fewest, by the least. Each candidate below was derived in the same way: V_H from (i), V_L from (iv), V_T as the lowest value that meets (ii), and the lowest code as the highest one that meets (iii)." "" \
+    lappend lines "" "The tool tries each load release in turn and keeps the window that misses fewest conditions, by the least. Each candidate below was derived in the same way. V_H is the lower of the bound of (i) and the value whose 1.03 V_H plus the overshoot that the first burst runs measured, plus 40 mV, stays at 2.7 V, because the overshoot grows as V_H falls. V_L comes from the restart dip of (iv). V_T is scanned upward from 50 mV above V_L, and the lowest value that misses fewest conditions is kept. The lowest code is the highest one that still meets (iii) at that V_T." "" \
         "| Release (mA) | V_H (V) | V_T (V) | V_L (V) | Code set | Conditions missed |" "|---|---|---|---|---|---|"
     foreach tried [dict get $choice tried] {
         set missed {}

@@ -16,6 +16,12 @@ namespace eval cunlink::window {
     variable releases {1.5e-3 2e-3 2.5e-3 3e-3}
     variable grid 0.01
     variable scan_floor 0.05
+
+    # The overshoot grows as V_H falls, because the link carries more current
+    # when it crosses a lower V_H. In a trial at tt and ff_cold it grew from
+    # 75 to 168 mV above 1.03 V_H as V_H fell from 2.64 to 2.46 V, so the
+    # margin covers a second pass that lowers V_H by up to about 80 mV.
+    variable overshoot_margin 0.04
     variable load_grid 0.1e-3
     variable fast_corners {ff_cold ff_hot}
     variable fast_target 2.1
@@ -252,13 +258,23 @@ proc cunlink::window::evaluate {figures corners reservoir window} {
     lassign [trim_worst $figures $corners $codes $release $bottom $top] trim trim_where
     lappend checks iii [list $trim [format "worst %.0f mV at %s" [expr {$trim*1e3}] $trim_where]]
 
-    # (iv) restart dip at the largest burst-mode load
+    # (iv) restart dip at the largest burst-mode load, and the peak after a stop
     set largest [expr {$release*(1.0 + $load_spread)}]
     set dip [expr {$restart_delay*$largest/($cunlink::link::cap_bcs*$reservoir)}]
     set dipped [expr {(1.0 - $spread)*$vlow - $dip}]
-    lappend checks iv [list [expr {$dipped - $ldo_input}] \
-        [format "0.97 V_L less %.0f mV of dip (%.0f ns at %.2f mA into 0.9 C_R) is %.3f V against %.1f V; the peak after a stop is measured by the burst bench" \
-            [expr {$dip*1e3}] [expr {$restart_delay*1e9}] [expr {$largest*1e3}] $dipped $ldo_input]]
+    set margin [expr {$dipped - $ldo_input}]
+    set words [format "0.97 V_L less %.0f mV of dip (%.0f ns at %.2f mA into 0.9 C_R) is %.3f V against %.1f V" \
+        [expr {$dip*1e3}] [expr {$restart_delay*1e9}] [expr {$largest*1e3}] $dipped $ldo_input]
+    if {[dict exists $window overshoot] && [dict get $window overshoot] > 0.0} {
+        variable peak_limit
+        set peak [expr {(1.0 + $spread)*$vhigh + [dict get $window overshoot]}]
+        set margin [expr {min($margin, $peak_limit - $peak)}]
+        append words [format "; 1.03 V_H plus the largest overshoot of the burst runs (%.0f mV) is %.3f V against %.1f V" \
+            [expr {[dict get $window overshoot]*1e3}] $peak $peak_limit]
+    } else {
+        append words "; the peak after a stop is measured by the burst bench"
+    }
+    lappend checks iv [list $margin $words]
 
     # (v) settled VRECT at the fast corners
     set worst Inf
@@ -300,7 +316,7 @@ proc cunlink::window::shortfall {checks} {
 # miss fewest conditions, by the least, is kept. A higher V_T widens the trim
 # window but settles VRECT at 5 mA higher at the fast corners. Where V_H lies
 # too low for any V_T, the one value tried fails the order of the thresholds.
-proc cunlink::window::candidate {figures corners reservoir release code_max {whole 1}} {
+proc cunlink::window::candidate {figures corners reservoir release code_max {whole 1} {overshoot 0.0}} {
     variable open_margin
     variable restart_delay
     variable ldo_input
@@ -310,12 +326,18 @@ proc cunlink::window::candidate {figures corners reservoir release code_max {who
     variable scan_floor
     set spread $cunlink::link::threshold_spread
 
-    # V_H from the open-circuit VRECT at full drive
+    # V_H from the open-circuit VRECT at full drive and the overshoot after a stop
+    variable peak_limit
+    variable overshoot_margin
     set lowest Inf
     foreach corner $corners {
         set lowest [expr {min($lowest, [dict get [point $figures $corner $code_max 0] vrect_v])}]
     }
-    set vhigh [down [expr {($lowest - $open_margin)/(1.0 + $spread)}]]
+    set vhigh [expr {($lowest - $open_margin)/(1.0 + $spread)}]
+    if {$overshoot > 0.0} {
+        set vhigh [expr {min($vhigh, ($peak_limit - $overshoot - $overshoot_margin)/(1.0 + $spread))}]
+    }
+    set vhigh [down $vhigh]
 
     # V_L from the restart dip at the largest burst-mode load
     set largest [expr {$release*(1.0 + $load_spread)}]
@@ -330,7 +352,7 @@ proc cunlink::window::candidate {figures corners reservoir release code_max {who
         set vtrim [expr {double([format %.4f [expr {$vlow + $index*$grid}]])}]
         set code_min [lowest_code $figures $corners $code_max $release $vlow $vtrim $whole]
         set window [dict create vhigh $vhigh vtrim $vtrim vlow $vlow release $release \
-            assert [expr {$release/$hysteresis}] code_min $code_min code_max $code_max]
+            assert [expr {$release/$hysteresis}] code_min $code_min code_max $code_max overshoot $overshoot]
         lassign [shortfall [evaluate $figures $corners $reservoir $window]] failed short
         if {$best eq "" || $failed < [lindex $best 1] || ($failed == [lindex $best 1] && $short < [lindex $best 2] - 1e-9)} {
             set best [list $window $failed $short]
@@ -380,12 +402,12 @@ proc cunlink::window::lowest_code {figures corners code_max release vlow vtrim {
 }
 
 # Choose the window: the first release whose window meets every condition, else the one that misses least
-proc cunlink::window::choose {figures corners reservoir code_max {whole 1}} {
+proc cunlink::window::choose {figures corners reservoir code_max {whole 1} {overshoot 0.0}} {
     variable releases
     set tried {}
     set best ""
     foreach release $releases {
-        set window [candidate $figures $corners $reservoir $release $code_max $whole]
+        set window [candidate $figures $corners $reservoir $release $code_max $whole $overshoot]
         set checks [evaluate $figures $corners $reservoir $window]
         lassign [shortfall $checks] failed shortfall
         lappend tried [dict create window $window checks $checks failed $failed shortfall $shortfall]
@@ -397,12 +419,17 @@ proc cunlink::window::choose {figures corners reservoir code_max {whole 1}} {
     return [dict create chosen $best tried $tried]
 }
 
-# Return the code dwell before a step down, a share of the slowest R_out C_R over the code set
+# Return the code dwell before a step down, a share of the slowest R_out C_R at the settled codes
 proc cunlink::window::dwell {figures corners reservoir window} {
     variable dwell_share
+    variable load_spread
+    variable full_load
+    set first [expr {[dict get $window release]*(1.0 - $load_spread)}]
+    set codes [list [dict get $window code_min] [dict get $window code_max]]
     set slowest 0.0
     foreach corner $corners {
-        for {set code [dict get $window code_min]} {$code <= [dict get $window code_max]} {incr code} {
+        foreach load [list $first [expr {($first + $full_load)/2.0}] $full_load] {
+            set code [settle $figures $corner $codes $load [dict get $window vtrim]]
             lassign [line $figures $corner $code] open resistance
             set slowest [expr {max($slowest, $resistance)}]
         }
@@ -438,7 +465,8 @@ proc cunlink::window::from_study {spec study reservoir code_max} {
     set corners [dict get $spec corners]
     set figures [dict get $study figures]
     set whole [whole_codes $figures $corners $code_max]
-    set choice [choose $figures $corners $reservoir $code_max $whole]
+    set overshoot [expr {[dict exists $study window overshoot] ? [dict get $study window overshoot] : 0.0}]
+    set choice [choose $figures $corners $reservoir $code_max $whole $overshoot]
     set window [dict get $choice chosen window]
     if {[dict exists $study window]} {
         foreach key {vhigh vtrim vlow release code_min code_max} {
@@ -464,7 +492,8 @@ proc cunlink::window::cell {spec study reservoir window} {
     dict with window {}
     set notes {}
     lappend notes [list V_H [format "%.2f V" $vhigh] \
-        [format "1.03 V_H with %.0f mV to spare below the lowest VRECT at full drive and no load, so the link stops at no load at every corner" [expr {$cunlink::window::open_margin*1e3}]]]
+        [format "the lower of two bounds: 1.03 V_H at least %.0f mV below the lowest VRECT at full drive and no load, so the link stops at no load at every corner, and 1.03 V_H plus the largest overshoot after a stop in the study's burst runs (%.0f mV) and %.0f mV of margin at most %.1f V" \
+            [expr {$cunlink::window::open_margin*1e3}] [expr {$overshoot*1e3}] [expr {$cunlink::window::overshoot_margin*1e3}] $cunlink::window::peak_limit]]
     lappend notes [list V_T [format "%.2f V" $vtrim] \
         "the lowest trim threshold whose worst-case window 0.97 V_T - 1.03 V_L holds the filtered ripple and two code steps at 5 mA; the trim settles just below it"]
     lappend notes [list V_L [format "%.2f V" $vlow] \
@@ -477,7 +506,7 @@ proc cunlink::window::cell {spec study reservoir window} {
     lappend notes [list "Code set" "$code_min to $code_max" \
         [format "the highest lowest code that still lets the trim settle at every continuous-mode load and corner; codes below %d did not give a whole set of link runs" $whole]]
     lappend notes [list "Code dwell" [format "%.0f ns" [expr {$dwell*1e9}]] \
-        "four times the largest R_out C_R over the code set and corners"]
+        "four times the largest R_out C_R of the codes that the trim settles on from the lowest release to 5 mA, at every corner"]
     lappend notes [list "Stop-charge limit" [format "%.2f pC" [expr {[cunlink::link::stop_charge_limit $reservoir $vhigh $vlow]*1e12}]] \
         "a quarter of 0.9 C_R (0.97 V_H - 1.03 V_L)"]
     set names {i "(i) full drive, no load" ii "(ii) trim window" iii "(iii) continuous mode" iv "(iv) burst restart" v "(v) fast corners at 5 mA" order "Threshold order"}

@@ -77,14 +77,16 @@ Every ngspice run of the tool gets a copy of the kit's `.spiceinit` beside its d
 | osc | `power_osc` into 200 Ω parallel to 8 pF | fosc_mhz, idd_ma, pload_mw, efficiency_pct, start_ns, hv_max_v, en_low_current_ua | fosc 200 to 600 MHz, hv_max_v at most 3.6 V, en_low_current_ua at most 10 µA, start_ns at most 8 ns |
 | link | `power_osc` at a fixed code (full drive unless set), transformer, `rectifier`, `reservoir`, DC load, no controller | vrect_v, vrect_min_v, vrect_max_v, ripple_mvpp, efficiency_pct (VDD to VRECT), fosc_mhz, hv_max_v | at full drive, hv_max_v at most 3.6 V from 2.5 to 6 mA and vrect_min_v at least 1.9 V at 5 mA |
 | trim | the link at the code that the trim settles on, found by a search over fixed codes, VRECT seen through the comparator filter | settled_code, vrect_v, vfilter_min_v, vfilter_max_v, ripple_mvpp, efficiency_pct, fosc_mhz, hv_max_v | vfilter_max_v at most V_T at 2.5, 4 and 5 mA, vfilter_min_v at least V_L at 5 mA, hv_max_v at most 3.6 V |
-| idle | the link started from idle at V_L, stopped at V_H and held there | stop_charge_pc (drawn from VRECT in the 150 ns after EN falls), idle_ua (400 ns later), restart_hv_max_v (first 20 ns from idle), hv_max_v | stop_charge_pc at most a quarter of 0.9 C_R (0.97 V_H - 1.03 V_L), restart_hv_max_v at most 3.6 V, idle_ua at most 10 µA |
-| burst | the link at full drive under an ideal window comparator on VRECT, with the controller's stop and restart delays, EN from rail to rail and STOP its inverse, raised 20 ns late | vrect_min_v, vrect_max_v, en_edges (passes from below 10% to above 90% of VDD or back, after 300 ns), hv_max_v | at thresholds 3% low and high: en_edges at least 2 with only the LDO's own 60 µA, and up to the largest burst-mode load vrect_min_v at least 1.8 V, vrect_max_v at most 2.7 V and hv_max_v at most 3.6 V |
+| idle | the link started from idle at V_L, stopped at V_H and held there | stop_charge_pc (drawn from VRECT in the 150 ns after EN falls), idle_ua (400 ns later), restart_hv_max_v (first 20 ns from idle), hv_max_v | stop_charge_pc at most a quarter of 0.9 C_R (0.97 V_H - 1.03 V_L), restart_hv_max_v and hv_max_v at most 3.6 V, idle_ua at most 10 µA |
+| burst | the link at full drive under an ideal window comparator on VRECT, with the controller's stop and restart delays, EN from rail to rail and STOP its inverse, raised 20 ns late | vrect_min_v, vrect_max_v, en_edges (passes from below 10% to above 90% of VDD or back, after 300 ns), hv_max_v | at thresholds 3% low and high: en_edges at least 2 with only the LDO's own 60 µA, and up to the largest burst-mode load vrect_min_v at least 1.8 V and hv_max_v at most 3.6 V (vrect_max_v at most 2.7 V is listed in `signoff/pending` while it misses) |
 
 ## Drive code and VRECT window
 
 The controller holds VRECT in a window in one of two modes, chosen by the LDO's load sense. At light load the link bursts at full drive between V_L and V_H. Above the load threshold it runs continuously, and the controller trims the drive code to hold VRECT between V_L and the trim threshold V_T. `make link-study` runs the link bench at every code from 1 to 63, at every corner and at 0 to 6 mA, on the schematics of the current sizing. It writes `doc/link_study.md` and the record `doc/link_study.tcl`. From that record `cunlink size` chooses V_H, V_T, V_L, the load threshold and the code set, writes each condition with its margin to `build/supply_tile/sizing.md` and writes the rows that follow the window to `build/supply_tile/window.toml`, which `signoff/cunlink.toml` includes. `cunlink size` refuses a record made on other netlists, so after a change of the cells you run `make link-study` again (about an hour on 8 cores) and commit both files.
 
-WINDOWSUMMARY
+In the link study of this commit the tool chose V_H = 2.45 V, V_T = 2.32 V and V_L = 2.01 V, LIGHT asserted below 1.0 mA and released above 1.5 mA, a 1.5 ns filter on the V_L and V_T comparator inputs and the codes 3 to 63. The window meets conditions (i) to (iv) on the study's figures, though the burst runs put the peak after a stop 1 mV over 2.7 V on the schematics and 9 mV over on the extraction at ff_cold. It misses (v): the trim settles VRECT at 5 mA at ff_cold at 2.31 V, not near 2.1 V, because a lower V_T leaves no code inside the trim window at light load at ff_cold, where one step of the lowest codes moves VRECT by more than 100 mV. The expected efficiency to VOUT at 5 mA is still 7.9% or more at every corner. `doc/link_study.md` gives every figure, and `signoff/pending` lists what misses.
+
+The benches model the controller. The burst bench stops the oscillator 6 ns after VRECT passes V_H and restarts it 4 ns after VRECT falls below V_L. STOP rises 20 ns after EN last fell, so the secondary hold-down does not switch on while the secondary still rings below GND, and `level_shift` must keep that timing.
 
 ## Link analysis
 

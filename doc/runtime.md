@@ -51,3 +51,11 @@ The spec check runs 5 osc, 20 link, 5 idle and 20 burst decks, about 470 s of si
 `make link-study` runs 163 decks 8 at a time: at each corner 9 loads of the link bench, the idle bench at both windows and 12 burst runs, and for each of the four rectifiers that it compares the idle bench at both windows at every corner and the link bench at ss_hot and ff_cold. It took 4 min 11 s of wall time on the design machine. It is not part of CI, and doc/link_study.md names the run that made it.
 
 `make test` runs its benches on the sized schematics. tests/bench.test runs six of them, two at a time, and took 44 s on the design machine.
+
+## Drive code study and window benches
+
+`make link-study` now sizes the cells itself and runs the link bench at every code from 1 to 63, at every corner and at 0 to 6 mA on the schematics, 2205 runs of 4 to 11 s each. On the design machine the first full run took 58 minutes at 6 runs at a time while other simulations shared the machine, and the run on the final netlists took 65 minutes. The runs are kept in `build/supply_tile/runs/study/grid.tcl` and reused while the netlists stay the same. The window stage then runs 30 burst runs at a first window and 88 runs at the chosen one (bursts, idle, trim, start and the rectifier attempts), which took about 20 minutes at 8 at a time.
+
+The trim bench runs up to seven transients of 300 ns, six for the search over the code set and one at the settled code. The burst bench runs until two whole cycles have passed at the LDO's own 60 uA, 2.8 us at this window, with a 0.2 ns step limit so that the oscillator's idle spans pass quickly. At 0.5 ns the peak VRECT read 11 mV low against a 50 ps limit at tt, which the 2.7 V row can't afford. The run times of these benches on the merged extraction were not measured one by one in this commit. The whole spec check of `signoff run` took 482 s on the design machine, partly while the own tests ran beside it, against 321 s before the trim and new burst benches (on two cores, in a run whose time is given above).
+
+`cunlink size` reads the study record and chooses the window again, which takes about 15 s of Tcl on top of the co-design.
