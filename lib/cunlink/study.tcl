@@ -320,7 +320,8 @@ proc cunlink::study::finish {spec build options sized grid} {
     if {$report eq ""} {
         set report [file join $build link_study.md]
     }
-    cunlink::write_file $report [markdown $spec [dict get $options spec] $design $grid $choice $window $results]
+    set specfile [file join [file tail [file dirname [dict get $options spec]]] [file tail [dict get $options spec]]]
+    cunlink::write_file $report [markdown $spec $specfile $design $grid $choice $window $results]
     puts "cunlink: wrote $report"
 }
 

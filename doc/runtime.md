@@ -56,6 +56,6 @@ The spec check runs 5 osc, 20 link, 5 idle and 20 burst decks, about 470 s of si
 
 `make link-study` now sizes the cells itself and runs the link bench at every code from 1 to 63, at every corner and at 0 to 6 mA on the schematics, 2205 runs of 4 to 11 s each. On the design machine the first full run took 58 minutes at 6 runs at a time while other simulations shared the machine, and the run on the final netlists took 65 minutes. The runs are kept in `build/supply_tile/runs/study/grid.tcl` and reused while the netlists stay the same. The window stage then runs 30 burst runs at a first window and 88 runs at the chosen one (bursts, idle, trim, start and the rectifier attempts), which took about 20 minutes at 8 at a time.
 
-The trim bench runs up to seven transients of 300 ns, six for the search over the code set and one at the settled code. The burst bench runs until two whole cycles have passed at the LDO's own 60 uA, 2.8 us at this window, with a 0.2 ns step limit so that the oscillator's idle spans pass quickly. At 0.5 ns the peak VRECT read 11 mV low against a 50 ps limit at tt, which the 2.7 V row can't afford. The run times of these benches on the merged extraction were not measured one by one in this commit. The whole spec check of `signoff run` took 482 s on the design machine, partly while the own tests ran beside it, against 321 s before the trim and new burst benches (on two cores, in a run whose time is given above).
+The trim bench runs up to seven transients of 300 ns, six for the search over the code set and one at the settled code. The burst bench runs until two whole cycles have passed at the LDO's own 60 uA, 2.8 us at this window, with a 0.2 ns step limit so that the oscillator's idle spans pass quickly. At 0.5 ns the peak VRECT read 11 mV low against a 50 ps limit at tt, which the 2.7 V row can't afford. The run times of these benches on the merged extraction were not measured one by one in this commit. A whole `signoff run` on the design machine, with the own tests running beside it for part of the time, spent 482 s in its spec check, which now runs 5 osc, 20 link, 5 idle, 30 burst and 15 trim decks.
 
 `cunlink size` reads the study record and chooses the window again, which takes about 15 s of Tcl on top of the co-design.
