@@ -5,7 +5,7 @@ namespace eval cunlink {
     variable root [file dirname [file dirname $libdir]]
 }
 
-foreach part {spec complex transformer ngspice osc rect netlist bench link window analysis check report study} {
+foreach part {spec complex transformer ngspice osc rect netlist bench link window analysis check report study bandgap} {
     source [file join $cunlink::libdir $part.tcl]
 }
 
@@ -112,6 +112,7 @@ proc cunlink::cmd_size {spec build options} {
     # window from the link study of the same netlists
     set capacitance [dict get $reservoir capacitance]
     set study [study::recorded [dict get $options --study] $netlists]
+    set bandgap [bandgap::size $spec $build]
     set window [window::from_study $spec $study $capacitance [expr {(1 << [dict get $osc code_bits]) - 1}]]
     set files [dict create \
         netlists/transformer.spice [transformer::subckt $spec] \
@@ -121,8 +122,16 @@ proc cunlink::cmd_size {spec build options} {
         benches/burst.sp [link::burst_bench $spec $osc $rect $window $capacitance] \
         benches/trim.sp [link::trim_bench $spec $osc $rect $window] \
         window.toml [link::window_rows $capacitance $window] \
-        sizing.md [sizing_note $spec [concat $cells [list [window::cell $spec $study $capacitance $window]]]]]
-    foreach cell $cells {
+        benches/ref.sp [bandgap::bench_ref $bandgap] \
+        benches/ref_op.sp [bandgap::bench_op $bandgap] \
+        benches/ref_noise.sp [bandgap::bench_noise $bandgap] \
+        benches/ref_startup.sp [bandgap::bench_startup $bandgap] \
+        benches/ref_burst.sp [bandgap::bench_burst $bandgap] \
+        benches/ref_offset.sp [bandgap::bench_offset $bandgap] \
+        bandgap.toml [bandgap::rows $bandgap] \
+        sizing.md [sizing_note $spec [concat $cells [list [window::cell $spec $study $capacitance $window] $bandgap]]]]
+    dict set netlists bandgap [netlist::subckt $bandgap]
+    foreach cell [concat $cells [list $bandgap]] {
         set name [dict get $cell cell]
         dict set files netlists/$name.spice [dict get $netlists $name]
         dict set files netlists/$name.hv [join [netlist::hv_devices $cell] \n]\n
@@ -133,7 +142,8 @@ proc cunlink::cmd_size {spec build options} {
     set summary [list power_osc [dict create fosc_estimate [format %.6g [dict get $osc fosc_estimate]] ctank [format %.6g [dict get $osc ctank]] \
         cdev [format %.6g [dict get $osc cdev]] code_bits [dict get $osc code_bits]] \
         rectifier [dict create multiplicity [dict get $rect multiplicity]] \
-        window [dict filter $window key vhigh vtrim vlow release assert code_min code_max]]
+        window [dict filter $window key vhigh vtrim vlow release assert code_min code_max] \
+        bandgap [dict create vref [format %.6g [dict get $bandgap vref]] gain [format %.6g [dict get $bandgap gain]]]]
     dict set files sizing.tcl [join [lmap {key value} $summary {list $key $value}] \n]\n
     dict for {name text} $files {
         write_file [file join $build $name] $text
@@ -150,7 +160,7 @@ proc cunlink::cmd_layout {spec build options} {
         fail "PDK_ROOT is not set"
     }
     set ::env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
-    foreach cell {power_osc rectifier reservoir} {
+    foreach cell {power_osc rectifier reservoir bandgap} {
         set sizes [file join $build sizes $cell.json]
         if {![file readable $sizes]} {
             fail "$sizes is missing, so run cunlink size first"

@@ -32,6 +32,11 @@ proc cunlink::netlist::subckt {cell} {
                     [dict get $device name] [dict get $nets plus] [dict get $nets minus] [dict get $nets bulk] \
                     [um [dict get $device w]] [um [dict get $device l]] [dict get $device m] [dict get $device b]]
             }
+            npn13G2 {
+                lappend lines [format "X%s %s %s %s %s npn13G2 Nx=%d m=%d" \
+                    [dict get $device name] [dict get $nets c] [dict get $nets b] [dict get $nets e] [dict get $nets bn] \
+                    [dict get $device nx] [dict get $device m]]
+            }
             default {
                 return -code error -errorcode {CUNLINK NETLIST} "no netlist form for model '$model' of [dict get $device name]"
             }
@@ -70,9 +75,11 @@ proc cunlink::netlist::sizes_json {cell} {
     foreach device [dict get $cell devices] {
         set fields [list "\"name\": [json_string [dict get $device name]]" "\"model\": [json_string [dict get $device model]]"]
         foreach key {w l} {
-            lappend fields "\"$key\": [format %.6g [dict get $device $key]]"
+            if {[dict exists $device $key]} {
+                lappend fields "\"$key\": [format %.6g [dict get $device $key]]"
+            }
         }
-        foreach key {ng b} {
+        foreach key {ng b nx} {
             if {[dict exists $device $key]} {
                 lappend fields "\"$key\": [dict get $device $key]"
             }

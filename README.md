@@ -2,15 +2,16 @@
 
 cunlink sizes, draws and signs off the analog blocks of a supply tile on IHP SG13G2. The tile takes 3.3 V on its primary side, drives an external transformer with a VHF power oscillator, rectifies the secondary into a reservoir capacitor and regulates 1.5 V with a capless LDO. You give the tool a specification file (a Tcl dict with VDD, VOUT, the load range, the corners and a lumped transformer model), and it writes sized netlists, ngspice testbenches and KLayout layouts under `build/`.
 
-Three cells of the link are built, each with its layout, extraction and benches:
+The three cells of the link and the LDO's reference are built, each with its layout, extraction and benches:
 
 | Cell | Contents | Ports |
 |---|---|---|
 | `power_osc` | complementary cross-coupled hv pair with no tail source, NMOS footer split into six binary-weighted slices (the drive code, one gate pin each), start pulse on EN, split `cap_cmim` tank, p+ guard ring | VDD GND EN CODE0 to CODE5 LP_P LP_N |
 | `rectifier` | full-wave bridge of cross-coupled hv NMOS and hv PMOS whose gates are coupled from the opposite secondary node through 1 pF, held within a threshold of VRECT by a diode-connected PMOS clamp and at VRECT through rppd, gate reset PMOS to VRECT while EN is low, split secondary capacitor, hold-down NMOS on STOP, p+ guard ring | LS_P LS_N VRECT GND STOP EN |
 | `reservoir` | 120 pF `cap_cmim` array | VRECT GND |
+| `bandgap` | Brokaw npn13G2 core (8 and 64 units in a common-centroid array with a ring of dummies) with hv NMOS cascodes, a degenerated hv PMOS mirror, a current-limited hv PMOS output stage, start-up circuit and an RC output filter, p+ guard ring | VRECT GND VREF |
 
-The bandgap, LDO and controller are not built yet, and `signoff/pending` lists every row, cell, fault and view that is still open, and every figure of the project's own checks that misses.
+The error amplifier, the LDO and the controller are not built yet, and `signoff/pending` lists every row, cell, fault and view that is still open, and every figure of the project's own checks that misses.
 
 ## Requirements
 
@@ -79,6 +80,25 @@ Every ngspice run of the tool gets a copy of the kit's `.spiceinit` beside its d
 | trim | the link at the code that the trim settles on, found by a search over fixed codes, VRECT seen through the comparator filter | settled_code, vrect_v, vfilter_min_v, vfilter_max_v, ripple_mvpp, efficiency_pct, fosc_mhz, hv_max_v | vfilter_max_v at most V_T at 2.5, 4 and 5 mA, vfilter_min_v at least V_L at 5 mA, hv_max_v at most 3.6 V |
 | idle | the link started from idle at V_L, stopped at V_H and held there | stop_charge_pc (drawn from VRECT in the 150 ns after EN falls), idle_ua (400 ns later), restart_hv_max_v (first 20 ns from idle), hv_max_v | stop_charge_pc at most a quarter of 0.9 C_R (0.97 V_H - 1.03 V_L), restart_hv_max_v and hv_max_v at most 3.6 V, idle_ua at most 10 µA |
 | burst | the link at full drive under an ideal window comparator on VRECT, with the controller's stop and restart delays, EN from rail to rail and STOP its inverse, raised 20 ns late | vrect_min_v, vrect_max_v, en_edges (passes from below 10% to above 90% of VDD or back, after 300 ns), hv_max_v | at thresholds 3% low and high: en_edges at least 2 with only the LDO's own 60 µA, and up to the largest burst-mode load vrect_min_v at least 1.8 V and hv_max_v at most 3.6 V (vrect_max_v at most 2.7 V is listed in `signoff/pending` while it misses) |
+
+## Bandgap reference
+
+`bandgap` runs from VRECT and gives about 1.05 V, the zero-drift point of the npn13G2, whose SiGe base puts it below the usual 1.2 V. The LDO's divider scales it to 1.5 V with a gain of about 1.43, so the reference's share of the noise budget is 45 µVrms over that gain, about 31 µVrms. Q1 and Q2 share their bases, and each of their collectors sits under an hv NMOS cascode whose gate is one PMOS VSG above the bases. Every npn13G2 thus sees about one VBE from collector to emitter, whatever VRECT is. `cunlink size` chooses the R2 chain for the least drift at tt and writes every value with its reason to `sizing.md`.
+
+The Brokaw core has a second equilibrium in which both npn collectors sit on the emitters and the output runs to VRECT. It is kept out of reach in two ways. The output stage MP3 has resistors in its source (RS3), so the current it can put into the pull-down RV, and with it the base voltage, stays below the level at which the core saturates. The start-up transistor MS1 is long, so the start-up current cannot push the output past the working point either. Compensation goes from the output into the cascode source of Q2 and not into the high-impedance node, so the fast edges of VRECT in bursts do not reach the output through it.
+
+The bandgap is extracted by signoff's own Magic extraction (`extracted = ""` for the cell), because the project's merged extraction refuses the npn13G2. Its rows whose limits follow the sizing are written to `build/supply_tile/bandgap.toml`.
+
+| Bench | Circuit | Figures | Project rows |
+|---|---|---|---|
+| ref | `bandgap` at VRECT 2.4 V, .dc temperature sweeps from 27 °C up to 125 °C and down to -40 °C, each from its own operating point | vref_v, vref_27, drift_ppm (largest less least over 165 K, over the value at 27 °C) | the locked stretch row reference_drift |
+| ref_op | .dc sweep of VRECT from 3.6 V down to 0 V | vce_max_v over every npn13G2, vref_v at 2.4 V, vrect_min_v (the highest VRECT at which the reference lies more than 1% from its value at 2.4 V) | vce_max_v at most 1.5 V, vrect_min_v at most 1.8 V |
+| ref_noise | .noise of VREF from 10 Hz to 100 kHz at VRECT 2.4 V | vref_uvrms | at most 45 µVrms over the divider gain |
+| ref_startup | VRECT ramps from 0 to 2.1 V in 100 ns and in 10 µs | vref_v (operating point at 2.1 V), t_settle_us (after the ramp's end, into 1% of that point for good), vce_max_v | vce_max_v at most 1.5 V |
+| ref_burst | VRECT from 2.0 to 2.7 V at 20 MHz with edges of 50 mV/ns, from the operating point at 2.0 V | vref_v (before the bursts), vref_min_v, vref_max_v, vref_mean_v, vref_ripple_mvpp, vref_shift_mv (over the second µs of bursts), vce_max_v | vref_min_v and vref_max_v inside the VOUT band of 1.455 to 1.545 V scaled to the reference, vce_max_v at most 1.5 V |
+| ref_offset | operating point at VRECT 2.4 V, 40 fixed-seed mismatch samples at tt | vref_v | every sample inside the scaled VOUT band |
+
+Both .dc benches start from a working operating point and sweep away from it, because a sweep that passes through low VRECT or starts from nothing can land on the saturated equilibrium. tests/bandgap.test runs each bench deck on a stand-in cell with a known answer: a divider with a resistor of known temperature coefficient for drift_ppm, a clipped supply for vrect_min_v, one resistor's thermal noise for vref_uvrms, a tenth of VRECT for the ripple and the shift, and an RC for t_settle_us.
 
 ## Drive code and VRECT window
 
