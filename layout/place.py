@@ -383,6 +383,10 @@ def read_devices(path, cell, ports, topology, pcells):
             raise SizesError(f"device {name} must be a {model}, got {device.get('model')!r}")
         if device.get("nets") != nets:
             raise SizesError(f"device {name} connects {device.get('nets')!r}, expected {nets}")
+        # size an npn13G2 by its emitter count, since its PCell has no w or l
+        if model == "npn13G2":
+            sizes[name] = {"nx": number(device, "nx", integer=True), "m": number(device, "m", integer=True)}
+            continue
         entry = {"w": number(device, "w"), "l": number(device, "l"), "m": number(device, "m", integer=True)}
         if model in pcells:
             entry["ng"] = number(device, "ng", integer=True)
