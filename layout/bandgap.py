@@ -121,6 +121,11 @@ def chain_nets(prefix, count):
 
 def read_sizes(path):
     counts = group_counts(path)
+    if not counts:
+        try:
+            place.read_devices(path, CELL, PORTS, SINGLES, PCELLS)
+        except place.SizesError as error:
+            fail(str(error))
     topology = dict(SINGLES)
     groups = {}
     for prefix in list(UNITS) + list(CHAINS):
@@ -704,7 +709,11 @@ class Floorplan:
             canvas.rect("Metal1", RING_WIDTH / 2, bar[1], array.x(0), bar[3])
 
     def terminal_lines(self, row, target):
+        """Metal4 from every end of a row to the y that target gives for its net; returns (net, x, y, width)."""
         ends = []
+        heads = {(round(head[0], 3), side): net for net, head, side in row.terminals}
+        other = {"top": "bottom", "bottom": "top"}
+        jogs = 0
         for net, head, side in row.terminals:
             pad = row.lift(head)
             x = (pad[0] + pad[2]) / 2
@@ -712,6 +721,20 @@ class Floorplan:
             y = target(net, x)
             for metal in ("Metal2", "Metal3"):
                 self.wires.shapes[metal].append((net, pad))
+            facing = heads.get((round(head[0], 3), other[side]))
+            crosses = y > pad[3] if side == "bottom" else y < pad[1]
+            if facing not in (None, net) and crosses:
+                # step out past the row's left end, since the far end of a single unit is taken by the other net
+                jog = row.bottom - LANE if side == "bottom" else row.top + LANE
+                side_x = row.left - 0.6 - jogs * TRACK_PITCH
+                jogs += 1
+                self.wires.rect("Metal4", net, x - width / 2, min(pad[1], jog - LANE / 2), x + width / 2,
+                                max(pad[3], jog + LANE / 2))
+                self.wires.via("Metal3", x - width / 2, jog - LANE / 2, x + width / 2, jog + LANE / 2)
+                self.wires.hline("Metal3", net, jog, side_x - LANE / 2, x + width / 2, LANE)
+                self.wires.via("Metal3", side_x - LANE / 2, jog - LANE / 2, side_x + LANE / 2, jog + LANE / 2)
+                pad = (side_x - LANE / 2, jog - LANE / 2, side_x + LANE / 2, jog + LANE / 2)
+                x, width = side_x, LANE
             self.wires.rect("Metal4", net, x - width / 2, min(pad[1], y - LANE / 2), x + width / 2,
                             max(pad[3], y + LANE / 2))
             ends.append((net, x, y, width))
@@ -888,6 +911,12 @@ class Floorplan:
             if net != "VRECT":
                 self.lane_to(net, x, y, width)
 
+        # tie the well tap up to the bus at both ends of the band
+        tap = self.well_tap
+        for x in (tap[0] + 0.4, tap[2] - 0.4):
+            wires.stack("Metal2", "Metal4", "VRECT", x - 0.3, tap[1], x + 0.3, tap[3])
+            wires.vline("Metal4", "VRECT", x, tap[1], self.bus[1], LANE)
+
         # draw the lanes and drop them onto the mirror sources
         for net in ("s1", "s2", "s3", "s5"):
             y = self.band_lanes[net]
@@ -907,11 +936,6 @@ class Floorplan:
         wires.hline("Metal5", "GND", self.band_lanes["GND"], RING_WIDTH / 2, max(gnd) + LANE / 2, LANE)
         vrect = [x for net, x, _, _ in ends if net == "VRECT"]
 
-        # tie the well tap up to the bus at both ends of the band
-        tap = self.well_tap
-        for x in (tap[0] + 0.4, tap[2] - 0.4):
-            wires.stack("Metal2", "Metal4", "VRECT", x - 0.3, tap[1], x + 0.3, tap[3])
-            wires.vline("Metal4", "VRECT", x, tap[1], self.bus[1], LANE)
         self.vrect_ends = vrect
 
     # bandgap output resistors beside the array
@@ -927,10 +951,11 @@ class Floorplan:
             start, end = CHAINS[prefix]
             rows.append(ResistorRow(canvas, unit["w"], unit["l"], [prefix] * len(groups[prefix]),
                                     {prefix: (start, end, "top", 0, False)}))
-        left = array.right + 1.0
+        # align the rows on the right, so that RV's vbg end rises clear of RO
+        right = array.right + 1.0 + max(row.width for row in rows)
         y = array.bottom
         for row in rows:
-            row.place(left, y)
+            row.place(place.snap(right - row.width), y)
             row.draw()
             y = row.top + 1.0
         self.strip_right = max(row.right for row in rows)
@@ -1012,8 +1037,13 @@ class Floorplan:
 
         # land the source resistors' VRECT ends on the tap's own vias, or on the bus where the tap ends
         for x in self.vrect_ends:
-            if not tap[0] - LANE / 2 < x < tap[2] + LANE / 2:
-                self.lane_to("VRECT", x, (tap[1] + tap[3]) / 2)
+            if tap[0] - LANE / 2 < x < tap[2] + LANE / 2:
+                continue
+            self.lane_to("VRECT", x, (tap[1] + tap[3]) / 2)
+
+            # close the notch that an end just beyond the tap would leave
+            if min(abs(x - tap[0]), abs(x - tap[2])) < 1.0:
+                wires.rect("Metal4", "VRECT", min(x, tap[2]), tap[1], max(x, tap[0]), tap[3])
 
         # draw MPF's own well with a vcasc tap at its right, and take its drain to the ring
         mpf_tap = (mpf_stack[1] + 0.5, y_a, mpf_stack[1] + 0.5 + TAP_HEIGHT, shared[1])
