@@ -84,7 +84,9 @@ TRACK_PITCH = 1.2
 LANE_SPACE = 0.5
 PAD = 1.8
 SPACE = 0.21
-CAP_GAP = 1.0
+CAP_GAP = 0.6
+PLATE_SPACE = 0.6
+CHANNEL_SPACE = 0.6
 
 # guard ring, um
 RING_WIDTH = 0.5
@@ -952,7 +954,7 @@ class Floorplan:
             rows.append(ResistorRow(canvas, unit["w"], unit["l"], [prefix] * len(groups[prefix]),
                                     {prefix: (start, end, "top", 0, False)}))
         # align the rows on the right, so that RV's vbg end rises clear of RO
-        right = array.right + 1.0 + max(row.width for row in rows)
+        right = array.right + 0.5 + max(row.width for row in rows)
         y = array.bottom
         for row in rows:
             row.place(place.snap(right - row.width), y)
@@ -981,7 +983,8 @@ class Floorplan:
             if net == "vbg":
                 self.lane_to(net, x, y, width)
             if net == "VREF":
-                self.vref_x = x
+                self.vref_x = (x + LANE / 2 - PAD, x + LANE / 2)
+                self.strip_right = max(self.strip_right, x + LANE / 2)
         spine = array.spines["vbg"]
         self.wires.via("Metal4", spine - SPINE / 2, self.vbg_hop - LANE / 2, spine + SPINE / 2, self.vbg_hop + LANE / 2)
         self.vbg_hop_left = spine - SPINE / 2
@@ -1095,12 +1098,12 @@ class Floorplan:
 
     def place_caps(self):
         sizes = self.sizes
-        self.channel_left = max(self.mirror_right + WELL_MARGIN + 1.0, self.strip_right + 1.0,
-                                self.start_right + 1.0, self.band_right + 1.0)
+        self.channel_left = max(self.mirror_right, self.strip_right, self.start_right,
+                                self.band_right) + CHANNEL_SPACE
         tracks = ["vbg", "x", "vcasc"]
         self.tracks = {net: self.channel_left + TRACK / 2 + index * TRACK_PITCH for index, net in enumerate(tracks)}
         self.landing = self.channel_left + len(tracks) * TRACK_PITCH + 0.5
-        cap_left = self.landing + PAD + 2.0
+        cap_left = self.landing + PAD + 1.0
         self.cap_left = cap_left
 
         def plate(name):
@@ -1108,7 +1111,7 @@ class Floorplan:
 
         # stack CV and CC at the bottom, CO in the middle and C3 at the top
         self.caps = {}
-        y = self.content_y
+        y = RING_WIDTH + PLATE_SPACE
         self.caps["CV"] = place.MimUnit(self.canvas, sizes["CV"]["w"], sizes["CV"]["l"], cap_left + 0.6, y + 0.6)
         cc_left = cap_left + plate("CV")[0] + CAP_GAP
         self.caps["CC"] = place.MimUnit(self.canvas, sizes["CC"]["w"], sizes["CC"]["l"], cc_left + 0.6, y + 0.6)
@@ -1118,8 +1121,8 @@ class Floorplan:
         self.caps["C3"] = place.MimUnit(self.canvas, sizes["C3"]["w"], sizes["C3"]["l"], cap_left + 0.6, y + 0.6)
         self.cap_right = max(unit.bottom[2] for unit in self.caps.values())
         self.cap_top = max(unit.bottom[3] for unit in self.caps.values())
-        self.ring_top = max(self.start_top + 0.6 + RING_WIDTH, self.cap_top + 1.0 + RING_WIDTH)
-        self.ring_right = self.cap_right + 1.0 + RING_WIDTH
+        self.ring_top = max(self.start_top + 0.6, self.cap_top + PLATE_SPACE) + RING_WIDTH
+        self.ring_right = self.cap_right + PLATE_SPACE + RING_WIDTH
         for name, unit in self.caps.items():
             model, nets = SINGLES[name]
             self.wires.shapes["Metal5"].append((nets["minus"], unit.bottom))
@@ -1210,10 +1213,10 @@ class Floorplan:
         # VREF from the RO end across to CO's top plate
         co = caps["CO"]
         pad = self.vref_pad
-        x = self.vref_x
-        wires.stack("Metal4", "TopMetal1", "VREF", x - PAD / 2, pad[0], x + PAD / 2, pad[1])
-        wires.rect("TopMetal1", "VREF", x - PAD / 2, pad[0], co.top[0] + 1.0, pad[1])
-        self.canvas.label("TopMetal1", "VREF", x - PAD / 2, pad[0], x + PAD / 2, pad[1])
+        x1, x2 = self.vref_x
+        wires.stack("Metal4", "TopMetal1", "VREF", x1, pad[0], x2, pad[1])
+        wires.rect("TopMetal1", "VREF", x1, pad[0], co.top[0] + 1.0, pad[1])
+        self.canvas.label("TopMetal1", "VREF", x1, pad[0], x2, pad[1])
 
         # GND: CV's bottom plate down to the ring, CO's across to it, MPF's drain up to it
         co = caps["CO"]
