@@ -60,11 +60,12 @@ SPINE = 0.6
 DUMMY_STRAP = 0.3
 
 # resistor rows, um
-RES_SPACE = 1.0
+RES_SPACE = 0.6
 LINK_TRACKS = (("Metal2", 0.45), ("Metal3", 1.45))
 LINK_WIDTH = 0.5
 LANE = 0.5
 LANE_PITCH = 1.2
+LANE_STEP = 1.0
 
 # MOS rows, um
 BUS_NEAR = 0.7
@@ -83,7 +84,6 @@ TRACK = 0.6
 TRACK_PITCH = 1.2
 LANE_SPACE = 0.5
 PAD = 1.8
-SPACE = 0.21
 CAP_GAP = 0.6
 PLATE_SPACE = 0.6
 CHANNEL_SPACE = 0.6
@@ -529,18 +529,6 @@ class ResistorRow:
         self.canvas.stack("Metal1", "Metal4", x1, y1, x2, y2)
         return (x1, y1, x2, y2)
 
-    def terminal_lines(self, targets):
-        """Metal4 line from every terminal to the y that targets gives for its net; returns (net, x, y)."""
-        ends = []
-        for net, head, side in self.terminals:
-            pad = self.lift(head)
-            x = (pad[0] + pad[2]) / 2
-            width = min(LANE, pad[2] - pad[0])
-            y = targets(net, x)
-            vline(self.canvas, "Metal4", x, (pad[1] + pad[3]) / 2, y, width)
-            ends.append((net, x, y, width))
-        return ends
-
 
 class Wires:
     """Routing shapes on Metal2 to TopMetal1 with their nets, refusing a shape that comes too near another net."""
@@ -649,7 +637,7 @@ class Floorplan:
 
     # helpers
 
-    def lane_to(self, net, x, y, width=LANE):
+    def lane_to(self, x, y, width=LANE):
         """Via from the end of a Metal4 line at (x, y) up to a Metal5 lane there."""
         self.wires.via("Metal4", x - width / 2, y - LANE / 2, x + width / 2, y + LANE / 2)
 
@@ -877,7 +865,7 @@ class Floorplan:
         groups, sizes = self.groups, self.sizes
         lanes_low = self.source_bus[1] + 0.6
         lane_nets = ["s1", "s2", "s3", "s5", "GND"]
-        self.band_lanes = {net: lanes_low + index * LANE_PITCH * 0.85 + LANE / 2 for index, net in enumerate(lane_nets)}
+        self.band_lanes = {net: lanes_low + index * LANE_STEP + LANE / 2 for index, net in enumerate(lane_nets)}
         band_bottom = max(self.well_top + 1.0, lanes_low)
 
         # plan the rows: RS1 and RS2 interleaved with dummies, then RS3 and RS5 plain
@@ -911,7 +899,7 @@ class Floorplan:
             ends += self.terminal_lines(row, target)
         for net, x, y, width in ends:
             if net != "VRECT":
-                self.lane_to(net, x, y, width)
+                self.lane_to(x, y, width)
 
         # tie the well tap up to the bus at both ends of the band
         tap = self.well_tap
@@ -928,17 +916,14 @@ class Floorplan:
             if drop is None:
                 fail(f"no room to drop {net} onto its source bus")
             self.drop(net, drop, y, (box[1], box[3]))
-            right = max(xs + [drop]) + LANE / 2
+            wires.hline("Metal5", net, y, min(xs + [drop]) - LANE / 2, max(xs + [drop]) + LANE / 2, LANE)
             if net == "s3":
-                self.s3_lane = y
-                right = max(right, drop)
-            wires.hline("Metal5", net, y, min(xs + [drop]) - LANE / 2, right, LANE)
-        self.lane_ends = {net: max(x for other, x, _, _ in ends if other == net) for net in ("s3",)}
+                self.s3_lane = (y, max(xs + [drop]))
+
+        # run the dummies' ground lane in from the left side of the ring
         gnd = [x for net, x, _, _ in ends if net == "GND"]
         wires.hline("Metal5", "GND", self.band_lanes["GND"], RING_WIDTH / 2, max(gnd) + LANE / 2, LANE)
-        vrect = [x for net, x, _, _ in ends if net == "VRECT"]
-
-        self.vrect_ends = vrect
+        self.vrect_ends = [x for net, x, _, _ in ends if net == "VRECT"]
 
     # bandgap output resistors beside the array
 
@@ -981,7 +966,7 @@ class Floorplan:
             ends += self.terminal_lines(row, target)
         for net, x, y, width in ends:
             if net == "vbg":
-                self.lane_to(net, x, y, width)
+                self.lane_to(x, y, width)
             if net == "VREF":
                 self.vref_x = (x + LANE / 2 - PAD, x + LANE / 2)
                 self.strip_right = max(self.strip_right, x + LANE / 2)
@@ -1042,7 +1027,7 @@ class Floorplan:
         for x in self.vrect_ends:
             if tap[0] - LANE / 2 < x < tap[2] + LANE / 2:
                 continue
-            self.lane_to("VRECT", x, (tap[1] + tap[3]) / 2)
+            self.lane_to(x, (tap[1] + tap[3]) / 2)
 
             # close the notch that an end just beyond the tap would leave
             if min(abs(x - tap[0]), abs(x - tap[2])) < 1.0:
@@ -1135,7 +1120,6 @@ class Floorplan:
         caps = self.caps
         tracks = self.tracks
         array = self.array
-        top = self.start_top
 
         # vbg: from CC's landing up to the start-up gates
         cc, cv = caps["CC"], caps["CV"]
@@ -1199,7 +1183,8 @@ class Floorplan:
 
         # s3 along its lane onto C3's bottom plate
         c3 = caps["C3"]
-        wires.hline("Metal5", "s3", self.s3_lane, self.lane_ends["s3"], c3.bottom[0] + 1.0, LANE)
+        y, x = self.s3_lane
+        wires.hline("Metal5", "s3", y, x, c3.bottom[0] + 1.0, LANE)
 
         # VRECT bus across to a landing on C3's top plate
         bus = self.bus
@@ -1219,7 +1204,6 @@ class Floorplan:
         self.canvas.label("TopMetal1", "VREF", x1, pad[0], x2, pad[1])
 
         # GND: CV's bottom plate down to the ring, CO's across to it, MPF's drain up to it
-        co = caps["CO"]
         wires.rect("Metal5", "GND", cv.bottom[0], RING_WIDTH / 2, cv.bottom[2], cv.bottom[1] + 1.0)
         wires.rect("Metal5", "GND", co.bottom[2] - 1.0, co.bottom[1], self.ring_right - RING_WIDTH / 2, co.bottom[3])
         drain = self.mpf_drain
@@ -1261,7 +1245,8 @@ class Floorplan:
 
         # run the start-up row's ground bus up into the ring
         ground = self.ground_top
-        canvas.rect("Metal3", self.devices["MS1"].row.x0 - 0.1, ground[0], self.devices["MS2"].row.x1 + 0.1, top)
+        x = self.devices["MS1"].row.x0 - 0.1
+        canvas.rect("Metal3", x, ground[0], x + 1.0, top)
         self.report.append(f"guard ring {right:.2f} x {top:.2f} um")
 
 
