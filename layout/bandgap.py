@@ -302,7 +302,7 @@ class NpnArray:
         self.right = self.x(self.columns + 1) + self.unit_box.right
         self.top = self.y(self.rows + 1) + self.unit_box.top
 
-        # name the spines: Q1 leaves on the left, Q2 on the right, the bases in the right gap
+        # put Q1's spines on the left, Q2's on the right and vbg in the right gap
         left_x, right_x = self.x(0), self.x(self.columns + 1)
         gap_x = (self.x(self.columns) + right_x) / 2
         self.spines = {
@@ -548,7 +548,8 @@ class Wires:
                 continue
             if x1 < box[2] + space and box[0] < x2 + space and y1 < box[3] + space and box[1] < y2 + space:
                 fail(f"{layer} of {net} at ({x1:.2f}, {y1:.2f}) to ({x2:.2f}, {y2:.2f}) comes within "
-                     f"{self.SPACING[layer]} um of {other} at ({box[0]:.2f}, {box[1]:.2f}) to ({box[2]:.2f}, {box[3]:.2f})")
+                     f"{self.SPACING[layer]} um of {other} at ({box[0]:.2f}, {box[1]:.2f}) to "
+                     f"({box[2]:.2f}, {box[3]:.2f})")
         self.shapes[layer].append((net, (x1, y1, x2, y2)))
         self.canvas.rect(layer, x1, y1, x2, y2)
 
@@ -678,7 +679,7 @@ class Floorplan:
         self.report.append(f"emitter row {''.join('D' if slot is None else slot[1] for slot in slots)} "
                            f"(1 = R1, 2 = R2, D = dummy)")
 
-        # take the row's ends up to the ve and e2 lanes and its ground ends down to the ring
+        # take the ends to their lanes and the ground ends down to the ring
         def target(net, x):
             return RING_WIDTH / 2 if net == "GND" else lanes[net]
 
@@ -687,7 +688,8 @@ class Floorplan:
                 continue
             spine = array.spines[net]
             self.wires.via("Metal3", x - width / 2, y - LANE / 2, x + width / 2, y + LANE / 2)
-            self.wires.hline("Metal3", net, y, min(x - width / 2, spine - SPINE / 2), max(x + width / 2, spine + SPINE / 2), LANE)
+            self.wires.hline("Metal3", net, y, min(x - width / 2, spine - SPINE / 2),
+                             max(x + width / 2, spine + SPINE / 2), LANE)
         for net in ("ve", "e2"):
             x, y = array.spines[net], lanes[net]
             self.wires.rect("Metal4", net, x - SPINE / 2, y - LANE / 2, x + SPINE / 2, array.spine_low)
@@ -747,7 +749,7 @@ class Floorplan:
         cascodes = [devices["MC1"], devices["MC2"]]
         mirror = [devices[name] for name in ("MP1", "MP2", "MP3", "MP4")]
 
-        # plan x: the mirror row sets the column, each cascode under its mirror device
+        # plan x along the mirror row, each cascode centred under its mirror device
         gaps = {"MP1": 2.4, "MP2": 2.6, "MP3": 2.2}
         x = self.content_x + 0.5 + WELL_MARGIN
         for device in mirror:
@@ -775,7 +777,7 @@ class Floorplan:
             device.place(canvas, device.x, y_mirror)
             device.strap(canvas, {"S": source_bus, "D": drain_bus})
 
-        # gate the cascodes from one stack between them, on the collector side
+        # gate both cascodes from one stack between them
         mc1, mc2 = cascodes
         stack = (mc1.row.x1 + 1.0, mc1.row.x1 + 1.0 + STACK_WIDTH)
         pad = mc1.row.gate(canvas, "bottom", stack, metal="Metal3")
@@ -784,7 +786,7 @@ class Floorplan:
         for metal in ("Metal2", "Metal3"):
             wires.shapes[metal].append(("vcasc", (stack[0], pad[0], stack[1], pad[1])))
 
-        # gate the mirror: d1 between MP1 and MP2, x for MP3 beside MP2, d1 again for MP4
+        # gate MP1 and MP2 from the d1 stack, MP3 from the x stack and MP4 from its own
         mp1, mp2, mp3, mp4 = mirror
         d1_stack = (mp1.row.x1 + gaps["MP1"] / 2 - STACK_WIDTH / 2, mp1.row.x1 + gaps["MP1"] / 2 + STACK_WIDTH / 2)
         x_stack = (mp2.row.x1 + gaps["MP2"] / 2 - STACK_WIDTH / 2, mp2.row.x1 + gaps["MP2"] / 2 + STACK_WIDTH / 2)
@@ -868,7 +870,7 @@ class Floorplan:
         self.band_lanes = {net: lanes_low + index * LANE_STEP + LANE / 2 for index, net in enumerate(lane_nets)}
         band_bottom = max(self.well_top + 1.0, lanes_low)
 
-        # plan the rows: RS1 and RS2 interleaved with dummies, then RS3 and RS5 plain
+        # interleave RS1 and RS2 between dummies, with RS3 and RS5 beside them
         unit = sizes[groups["RS1"][0]]
         order = interleave(len(groups["RS1"]), len(groups["RS2"]))
         slots = [None] + ["RS1" if label == "A" else "RS2" for label in order] + [None]
@@ -982,7 +984,7 @@ class Floorplan:
         devices = self.devices
         mps, mp5, mpf, ms1, ms2 = (devices[name] for name in ("MPS", "MP5", "MPF", "MS1", "MS2"))
 
-        # plan row A: MPS and MP5 in a VRECT well over the bus, MPF in its own well on vcasc
+        # plan row A with MPS and MP5 in the VRECT well and MPF in its own
         bus = self.bus
         source = (bus[0] + 1.1, bus[0] + 1.1 + BUS_HEIGHT)
         y_a = place.snap(source[1] + BUS_NEAR)
@@ -1023,7 +1025,7 @@ class Floorplan:
         well_top = top_a + WELL_MARGIN
         canvas.rect("NWell", mps.row.x0 - WELL_MARGIN, tap[1] - 0.4, mp5.row.x1 + WELL_MARGIN, well_top)
 
-        # land the source resistors' VRECT ends on the tap's own vias, or on the bus where the tap ends
+        # land VRECT ends on the tap's vias, or on the bus beyond the tap
         for x in self.vrect_ends:
             if tap[0] - LANE / 2 < x < tap[2] + LANE / 2:
                 continue
@@ -1042,7 +1044,7 @@ class Floorplan:
         wires.rect("Metal3", "GND", mpf.row.x0 - 0.1, bottom_bus[0], mpf.row.x1 + 0.1, bottom_bus[1])
         self.mpf_drain = (mpf.row.x0 - 0.1, bottom_bus[0], mpf.row.x1 + 0.1, bottom_bus[1])
 
-        # plan row B over row A: MS1 on the left, MS2 over MPS's drain
+        # plan row B with MS2 over MPS's drain and MS1 to its left
         y_b = place.snap(shared[1] + BUS_NEAR)
         top_b = y_b + max(device.finger_width for device in (ms1, ms2))
         ground = (top_b + BUS_FAR, top_b + BUS_FAR + BUS_HEIGHT)
@@ -1056,7 +1058,7 @@ class Floorplan:
         ms2_stack = (ms2.row.x1 + 0.6, ms2.row.x1 + 0.6 + STACK_WIDTH)
         ms2_pad = ms2.row.gate(canvas, "top", ms2_stack, metal="Metal5")
 
-        # draw the shared bus: x under MS1, gs from MS1's gate stack to MPS's drain, vcasc from MP5 to MPF
+        # split the shared bus into x, gs and vcasc pieces
         wires.rect("Metal3", "x", ms1.row.x0 - 0.1, shared[0], ms1.row.x1 + 0.1, shared[1])
         self.ms1_drain = (ms1.row.x0 - 0.1, shared[0], ms1.row.x1 + 0.1, shared[1])
         wires.rect("Metal3", "gs", ms1_stack[0], shared[0], mps.row.x1 + 0.1, shared[1])
@@ -1121,7 +1123,7 @@ class Floorplan:
         tracks = self.tracks
         array = self.array
 
-        # vbg: from CC's landing up to the start-up gates
+        # run vbg from CC's landing up to the start-up gates
         cc, cv = caps["CC"], caps["CV"]
         landing_y = (cv.top[3] + 2.0, cv.top[3] + 2.0 + PAD)
         self.land("vbg", landing_y, cc.top)
@@ -1130,7 +1132,7 @@ class Floorplan:
         wires.via("Metal4", tracks["vbg"] - TRACK / 2, self.vbg_hop - LANE / 2, tracks["vbg"] + TRACK / 2,
                   self.vbg_hop + LANE / 2)
 
-        # vbg onto MP3's drain bus
+        # drop vbg onto MP3's drain bus
         mp3 = self.devices["MP3"].row
         lane = (self.drain_bus[0] + self.drain_bus[1]) / 2
         x = place.snap((mp3.x0 + mp3.x1) / 2)
@@ -1138,19 +1140,19 @@ class Floorplan:
         wires.via("Metal4", tracks["vbg"] - TRACK / 2, lane - LANE / 2, tracks["vbg"] + TRACK / 2, lane + LANE / 2)
         wires.stack("Metal3", "Metal5", "vbg", x - LANE / 2, self.drain_bus[0], x + LANE / 2, self.drain_bus[1])
 
-        # vbg onto the start-up gates
+        # take vbg across to the start-up gates
         for stack, pad in self.vbg_gates:
             y = (pad[0] + pad[1]) / 2
             wires.hline("Metal5", "vbg", y, stack[0], tracks["vbg"] + TRACK / 2, 2 * place.MosRow.PAD)
             wires.via("Metal4", tracks["vbg"] - TRACK / 2, pad[0], tracks["vbg"] + TRACK / 2, pad[1])
 
-        # c2 onto CC's bottom plate
+        # run c2 onto CC's bottom plate
         spine = array.spines["c2"]
         y = array.spine_low + 0.6
         wires.hline("Metal5", "c2", y, spine - SPINE / 2, cc.bottom[0] + 1.0, LANE)
         wires.via("Metal4", spine - SPINE / 2, y - LANE / 2, spine + SPINE / 2, y + LANE / 2)
 
-        # vcasc: cascode gates, MP4's drain, the start-up row and CV
+        # join vcasc to the cascode gates, MP4's drain, the start-up row and CV
         stack, pad = self.vcasc_gate
         wires.rect("Metal3", "vcasc", stack[0], pad[0], tracks["vcasc"] + TRACK / 2, pad[1])
         drain = self.vcasc_drain
@@ -1167,7 +1169,7 @@ class Floorplan:
         for box in ((0, pad[0], 0, pad[1]), drain, self.vcasc_top):
             wires.via("Metal3", tracks["vcasc"] - TRACK / 2, box[1], tracks["vcasc"] + TRACK / 2, box[3])
 
-        # x: from the drain bus by MP3's gate stack, up to MS1's drain
+        # lift x from the drain bus and take it up to MS1's drain
         x_stack = self.x_stack
         lane = place.snap((self.devices["MP2"].row.y0 + self.devices["MP2"].row.y1) / 2)
         wires.stack("Metal3", "Metal5", "x", x_stack[0], lane - LANE / 2, x_stack[1], lane + LANE / 2)
@@ -1181,12 +1183,12 @@ class Floorplan:
         wires.hline("Metal5", "x", upper, x - LANE / 2, tracks["x"] + TRACK / 2, LANE)
         wires.stack("Metal3", "Metal5", "x", x - LANE / 2, drain[1], x + LANE / 2, drain[3])
 
-        # s3 along its lane onto C3's bottom plate
+        # extend the s3 lane onto C3's bottom plate
         c3 = caps["C3"]
         y, x = self.s3_lane
         wires.hline("Metal5", "s3", y, x, c3.bottom[0] + 1.0, LANE)
 
-        # VRECT bus across to a landing on C3's top plate
+        # run the VRECT bus across to C3's top plate
         bus = self.bus
         wires.rect("Metal5", "VRECT", self.content_x, bus[0], self.landing + PAD, bus[1])
         self.land("VRECT", bus, c3.top, lower="Metal5")
@@ -1195,7 +1197,7 @@ class Floorplan:
         for x in (tap[0] + 0.4, tap[2] - 0.4):
             self.wires.via("Metal4", x - LANE / 2, bus[0] + 0.2, x + LANE / 2, bus[1] - 0.2)
 
-        # VREF from the RO end across to CO's top plate
+        # take VREF from the RO end across to CO's top plate
         co = caps["CO"]
         pad = self.vref_pad
         x1, x2 = self.vref_x
@@ -1203,7 +1205,7 @@ class Floorplan:
         wires.rect("TopMetal1", "VREF", x1, pad[0], co.top[0] + 1.0, pad[1])
         self.canvas.label("TopMetal1", "VREF", x1, pad[0], x2, pad[1])
 
-        # GND: CV's bottom plate down to the ring, CO's across to it, MPF's drain up to it
+        # tie CV's and CO's bottom plates and MPF's drain to the ring
         wires.rect("Metal5", "GND", cv.bottom[0], RING_WIDTH / 2, cv.bottom[2], cv.bottom[1] + 1.0)
         wires.rect("Metal5", "GND", co.bottom[2] - 1.0, co.bottom[1], self.ring_right - RING_WIDTH / 2, co.bottom[3])
         drain = self.mpf_drain
@@ -1232,7 +1234,7 @@ class Floorplan:
         top = self.ring_top
         place.guard_ring(canvas, 0.0, 0.0, right, top, RING_WIDTH, tie_metal="Metal5")
 
-        # tie the other three sides up to Metal5 as well, keeping their vias off the bottom side's
+        # tie the other three sides up to Metal5, keeping their vias off the bottom side's
         inset = RING_WIDTH + 0.3
         for x1, x2 in ((0.0, RING_WIDTH), (right - RING_WIDTH, right)):
             for metal in place.METALS[1:5]:
