@@ -35,6 +35,7 @@ SINGLES = {
 UNITS = {
     "Q1": {"c": "c1", "b": "vbg", "e": "ve", "bn": "GND"},
     "Q2": {"c": "c2", "b": "vbg", "e": "e2", "bn": "GND"},
+    "QD": {"c": "VRECT", "b": "VRECT", "e": "VRECT", "bn": "GND"},
 }
 CHAINS = {
     "R1": ("e2", "ve"),
@@ -46,7 +47,7 @@ CHAINS = {
     "RV": ("vbg", "GND"),
     "RO": ("vbg", "VREF"),
 }
-GROUP = re.compile(r"(Q1|Q2|R1|R2|RS1|RS2|RS3|RS5|RV|RO)_(\d+)")
+GROUP = re.compile(r"(Q1|Q2|QD|R1|R2|RS1|RS2|RS3|RS5|RV|RO)_(\d+)")
 
 # npn array, um
 NPN_PITCH_X = 5.8
@@ -58,6 +59,7 @@ COLLECTOR_STUB = 0.2
 BASE_PAD = 0.3
 SPINE = 0.6
 DUMMY_STRAP = 0.3
+DUMMY_RISER = 1.2
 
 # resistor rows, um
 RES_SPACE = 0.6
@@ -154,6 +156,11 @@ def read_sizes(path):
         for name in groups[prefix]:
             if sizes[name]["nx"] != 1 or sizes[name]["m"] != 1:
                 fail(f"{name} must be one npn13G2 unit with nx = 1 and m = 1 to sit in the array")
+    columns, rows = choose_grid(len(groups["Q1"]) + len(groups["Q2"]))
+    ring = 2 * (columns + rows) + 4
+    if len(groups["QD"]) != ring:
+        fail(f"sizes file {path} has {len(groups['QD'])} QD_<k> dummies, but the {columns} x {rows} array "
+             f"needs a ring of {ring}")
     for prefix in CHAINS:
         first = sizes[groups[prefix][0]]
         for name in groups[prefix]:
@@ -695,10 +702,12 @@ class Floorplan:
             self.wires.rect("Metal4", net, x - SPINE / 2, y - LANE / 2, x + SPINE / 2, array.spine_low)
             self.wires.via("Metal3", x - SPINE / 2, y - LANE / 2, x + SPINE / 2, y + LANE / 2)
 
-        # tie the dummy ring to the left side of the guard ring
-        for row_index in range(array.rows + 2):
-            bar = array.pins[(0, row_index)]["B"]
-            canvas.rect("Metal1", RING_WIDTH / 2, bar[1], array.x(0), bar[3])
+        # bring the dummy ring out to its riser inside the left side of the guard ring
+        bar = array.pins[(0, array.rows + 1)]["B"]
+        middle = (bar[1] + bar[3]) / 2
+        canvas.rect("Metal1", DUMMY_RISER, bar[1], array.x(0), bar[3])
+        self.riser_foot = (DUMMY_RISER - LANE / 2, middle - LANE / 2, DUMMY_RISER + LANE / 2, middle + LANE / 2)
+        self.wires.stack("Metal1", "Metal4", "VRECT", *self.riser_foot)
 
     def terminal_lines(self, row, target):
         """Metal4 from every end of a row to the y that target gives for its net; returns (net, x, y, width)."""
@@ -1190,12 +1199,17 @@ class Floorplan:
 
         # run the VRECT bus across to C3's top plate
         bus = self.bus
-        wires.rect("Metal5", "VRECT", self.content_x, bus[0], self.landing + PAD, bus[1])
+        wires.rect("Metal5", "VRECT", DUMMY_RISER - LANE / 2, bus[0], self.landing + PAD, bus[1])
         self.land("VRECT", bus, c3.top, lower="Metal5")
         self.canvas.label("Metal5", "VRECT", self.content_x, bus[0], self.content_x + 2.0, bus[1])
         tap = self.well_tap
         for x in (tap[0] + 0.4, tap[2] - 0.4):
             self.wires.via("Metal4", x - LANE / 2, bus[0] + 0.2, x + LANE / 2, bus[1] - 0.2)
+
+        # raise the dummy ring onto the bus
+        foot = self.riser_foot
+        wires.rect("Metal4", "VRECT", foot[0], foot[1], foot[2], bus[1])
+        wires.via("Metal4", foot[0], bus[0], foot[2], bus[1])
 
         # take VREF from the RO end across to CO's top plate
         co = caps["CO"]
