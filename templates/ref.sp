@@ -1,7 +1,7 @@
 * ref bench: bandgap output over temperature at VRECT @VRECT@ V
 VRECT vrect 0 @VRECT@
 Xdut vrect 0 vref bandgap
-.nodeset v(vref)=@VREF@ v(xdut.vbg)=@VREF@
+@NODESET@
 .option gmin=1e-15
 
 .control

@@ -1,7 +1,7 @@
 * ref_burst bench: VRECT in bursts from @VLOW@ to @VHIGH@ V with edges of @EDGE@ s
 VRECT vrect 0 pulse(@VLOW@ @VHIGH@ 1u @EDGE@ @EDGE@ @WIDTH@ @PERIOD@)
 Xdut vrect 0 vref bandgap
-.nodeset v(vref)=@VREF@ v(xdut.vbg)=@VREF@
+@NODESET@
 .option gmin=1e-15
 
 .control

@@ -1,7 +1,7 @@
 * ref_noise bench: bandgap output noise from 10 Hz to 100 kHz at VRECT @VRECT@ V
 VRECT vrect 0 dc @VRECT@ ac 1
 Xdut vrect 0 vref bandgap
-.nodeset v(vref)=@VREF@ v(xdut.vbg)=@VREF@
+@NODESET@
 .option gmin=1e-15
 
 .control

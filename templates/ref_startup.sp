@@ -3,7 +3,7 @@
 .csparam ramp={ramp}
 VRECT vrect 0 dc 0 pwl(0 0 {ramp} @VFINAL@)
 Xdut vrect 0 vref bandgap
-.nodeset v(vref)=@VREF@ v(xdut.vbg)=@VREF@
+@NODESET@
 .option gmin=1e-15
 
 .control

@@ -31,18 +31,22 @@ proc stub_run {name bench stub names {params ""}} {
 }
 
 # Cell
-test bandgap-units {each npn13G2 unit is its own instance, 8 in Q1 and 64 in Q2} -body {
+test bandgap-units {each npn13G2 unit is its own instance, 8 in Q1, 64 in Q2 and 38 dummies around a 9 x 8 array} -body {
     set cell [cunlink::bandgap::cell 13]
-    set q1 0
-    set q2 0
+    set counts [dict create Q1 0 Q2 0 QD 0]
     set names {}
     foreach device [dict get $cell devices] {
         lappend names [dict get $device name]
-        if {[string match Q1_* [dict get $device name]]} {incr q1}
-        if {[string match Q2_* [dict get $device name]]} {incr q2}
+        foreach group {Q1 Q2 QD} {
+            if {[string match ${group}_* [dict get $device name]]} {dict incr counts $group}
+        }
     }
-    list $q1 $q2 [expr {[llength $names] == [llength [lsort -unique $names]]}]
-} -result {8 64 1}
+    list {*}[dict values $counts] [cunlink::bandgap::grid 72] [expr {[llength $names] == [llength [lsort -unique $names]]}]
+} -result {8 64 38 {9 8} 1}
+
+test bandgap-grid-none {a prime count of units fills no array} -body {
+    cunlink::bandgap::grid 71
+} -returnCodes error -result {71 npn13G2 units fill no array within an aspect ratio of 1.5}
 
 test bandgap-chain {a chain of four joins e2 to ve through three inner nodes} -body {
     lmap device [cunlink::bandgap::chain R1 e2 ve 4 1.0 2.5] {
@@ -65,7 +69,7 @@ test bandgap-sizes-npn {the layout sizes give an npn13G2 its nx and no width} -b
 } -result 1
 
 # Collector-emitter pairs
-test bandgap-vce-pairs {the pairs are the distinct collector and emitter nets} -body {
+test bandgap-vce-pairs {the pairs are the distinct collector and emitter nets, without the shorted dummies} -body {
     cunlink::bandgap::npn_pairs [cunlink::bandgap::cell 13]
 } -result {{c1 ve} {c2 e2}}
 

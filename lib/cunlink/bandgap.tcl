@@ -3,9 +3,11 @@
 namespace eval cunlink::bandgap {
     variable pins {VRECT GND VREF}
 
-    # npn core, units of one emitter each
+    # npn core, units of one emitter each, in an array of the layout's pitch
     variable q1_units 8
     variable ratio 8
+    variable pitch {5.8 6.21}
+    variable max_aspect 1.5
 
     # rppd chains: count, width and length of one segment in um
     variable matched_width 1.0
@@ -47,6 +49,34 @@ proc cunlink::bandgap::cap {name side plus minus} {
 
 proc cunlink::bandgap::npn {name c b e} {
     return [dict create name $name model npn13G2 nx 1 m 1 nets [dict create c $c b $b e $e bn GND]]
+}
+
+# Return the columns and rows that hold a unit count, the squarest in um
+#
+# layout/bandgap.py picks its array by the same rule, and the dummy ring
+# around it is part of the netlist.
+proc cunlink::bandgap::grid {total} {
+    variable pitch
+    variable max_aspect
+    lassign $pitch pitch_x pitch_y
+    set best ""
+    for {set columns 1} {$columns <= $total} {incr columns} {
+        if {$total % $columns} {
+            continue
+        }
+        set rows [expr {$total/$columns}]
+        set skew [expr {abs(log($columns*$pitch_x/($rows*$pitch_y)))}]
+        if {$skew > log($max_aspect)} {
+            continue
+        }
+        if {$best eq "" || $skew < [lindex $best 0]} {
+            set best [list $skew $columns $rows]
+        }
+    }
+    if {$best eq ""} {
+        return -code error -errorcode {CUNLINK SIZE} "$total npn13G2 units fill no array within an aspect ratio of $max_aspect"
+    }
+    return [lrange $best 1 2]
 }
 
 # Return a series chain of equal rppd segments from one net to another
@@ -93,6 +123,14 @@ proc cunlink::bandgap::cell {r2_units} {
     for {set k 0} {$k < $q1_units*$ratio} {incr k} {
         lappend devices [npn Q2_$k c2 vbg e2]
     }
+
+    # Short the dummy ring to VRECT, because 38 dummies with every terminal
+    # on GND stopped ngspice's operating point at the cold corners through
+    # the self-heating node of the kit's npn13G2.
+    lassign [grid [expr {$q1_units*(1 + $ratio)}]] columns rows
+    for {set k 0} {$k < 2*($columns + $rows) + 4} {incr k} {
+        lappend devices [dict create name QD_$k model npn13G2 nx 1 m 1 nets [dict create c VRECT b VRECT e VRECT bn GND]]
+    }
     lappend devices {*}[chain R1 e2 ve $r1_units $matched_width $matched_length]
     lappend devices {*}[chain R2 ve GND $r2_units $matched_width $matched_length]
 
@@ -132,7 +170,8 @@ proc cunlink::bandgap::cell {r2_units} {
     return [dict create cell bandgap pins $pins devices $devices]
 }
 
-# Return the distinct collector and emitter nets of the npn13G2 devices
+# Return the distinct collector and emitter nets of the npn13G2 devices,
+# leaving out shorted dummies
 proc cunlink::bandgap::npn_pairs {cell} {
     set pairs {}
     foreach device [dict get $cell devices] {
@@ -141,7 +180,7 @@ proc cunlink::bandgap::npn_pairs {cell} {
         }
         set nets [dict get $device nets]
         set pair [list [dict get $nets c] [dict get $nets e]]
-        if {$pair ni $pairs} {
+        if {[dict get $nets c] ne [dict get $nets e] && $pair ni $pairs} {
             lappend pairs $pair
         }
     }
@@ -231,7 +270,7 @@ proc cunlink::bandgap::size {spec build} {
     dict set cell noise_limit $noise_limit
     dict set cell notes [list \
         [list "npn core" [format "Q1 %d units, Q2 %d units of npn13G2 (Nx=1)" $q1_units [expr {$q1_units*$ratio}]] \
-            "area ratio 8 in a common-centroid array; each unit is its own instance, because the kit draws the area mismatch of an npn13G2 once per instance, so 8 units bring the output spread near 6 mV (1 sigma) where one unit gives about 18 mV"] \
+            "area ratio 8 in a common-centroid array; each unit is its own instance, because the kit draws the area mismatch of an npn13G2 (10% of its area, 1 sigma) once per instance, so the output spread falls with the square root of the unit count"] \
         [list "R1" [format "%d segments of rppd %.1f x %.1f um" $r1_units $matched_width $matched_length] \
             "sets the PTAT current, about 20 uA per branch, from 54 mV of delta VBE"] \
         [list "R2" [format "%d segments, the same unit as R1" $units] \
@@ -256,32 +295,46 @@ proc cunlink::bandgap::size {spec build} {
     return $cell
 }
 
+# Return a nodeset near the working point at a VRECT
+#
+# The npn13G2's self-heating node can take Newton's first steps to NaN at
+# the cold corners, so every inner net gets a starting value. The values
+# come from the operating point at tt and 2.4 V, with the nets under the
+# PMOS mirror kept at their distance from VRECT.
+proc cunlink::bandgap::nodeset {cell vrect} {
+    set vref [dict get $cell vref]
+    set values [list vref $vref xdut.vbg $vref xdut.ve 0.36 xdut.e2 0.41 xdut.c1 1.06 xdut.c2 1.06 xdut.vcasc 1.96 \
+        xdut.d1 [expr {$vrect - 0.94}] xdut.x [expr {$vrect - 1.16}] xdut.s1 [expr {$vrect - 0.18}] \
+        xdut.s2 [expr {$vrect - 0.18}] xdut.s3 [expr {$vrect - 0.32}] xdut.s5 [expr {$vrect - 0.19}] xdut.gs 0]
+    return ".nodeset [join [lmap {node value} $values {format "v(%s)=%.4g" $node $value}]]"
+}
+
 # Fill a bench template with the cell's nets
-proc cunlink::bandgap::fields {cell {extra {}}} {
+proc cunlink::bandgap::fields {cell vrect {extra {}}} {
     return [dict merge [dict create \
-        VREF [format %.4f [dict get $cell vref]] \
+        NODESET [nodeset $cell $vrect] \
         VCE_LINES [vce_lines $cell xdut]] $extra]
 }
 
 proc cunlink::bandgap::bench_ref {cell} {
     variable vrect_nominal
-    return [cunlink::template ref.sp [fields $cell [dict create VRECT $vrect_nominal]]]
+    return [cunlink::template ref.sp [fields $cell $vrect_nominal [dict create VRECT $vrect_nominal]]]
 }
 
 proc cunlink::bandgap::bench_op {cell} {
     variable vrect_nominal
-    return [cunlink::template ref_op.sp [fields $cell [dict create VRECT $vrect_nominal]]]
+    return [cunlink::template ref_op.sp [fields $cell $vrect_nominal [dict create VRECT $vrect_nominal]]]
 }
 
 proc cunlink::bandgap::bench_noise {cell} {
     variable vrect_nominal
-    return [cunlink::template ref_noise.sp [fields $cell [dict create VRECT $vrect_nominal]]]
+    return [cunlink::template ref_noise.sp [fields $cell $vrect_nominal [dict create VRECT $vrect_nominal]]]
 }
 
 proc cunlink::bandgap::bench_startup {cell} {
     variable startup_final
     variable settle_band
-    return [cunlink::template ref_startup.sp [fields $cell [dict create VFINAL $startup_final BAND $settle_band]]]
+    return [cunlink::template ref_startup.sp [fields $cell $startup_final [dict create VFINAL $startup_final BAND $settle_band]]]
 }
 
 proc cunlink::bandgap::bench_burst {cell} {
@@ -290,14 +343,14 @@ proc cunlink::bandgap::bench_burst {cell} {
     variable burst_edge
     variable burst_period
     set width [expr {$burst_period/2.0 - $burst_edge}]
-    return [cunlink::template ref_burst.sp [fields $cell [dict create \
+    return [cunlink::template ref_burst.sp [fields $cell $burst_low [dict create \
         VLOW $burst_low VHIGH $burst_high EDGE [format %.4g $burst_edge] \
         WIDTH [format %.4g $width] PERIOD [format %.4g $burst_period]]]]
 }
 
 proc cunlink::bandgap::bench_offset {cell} {
     variable vrect_nominal
-    return [cunlink::template ref_offset.sp [fields $cell [dict create VRECT $vrect_nominal]]]
+    return [cunlink::template ref_offset.sp [fields $cell $vrect_nominal [dict create VRECT $vrect_nominal]]]
 }
 
 # Write the project rows whose limits follow the sizing
