@@ -122,12 +122,13 @@ test bandgap-ref-hand {the ref bench gives 493 ppm/K on a divider with a known t
 } -result {1 493.2 1.2000}
 
 #   ref_op: an output of min(VRECT, 1 V) leaves the 1% band of its value at
-#   2.4 V below 0.99 V, so the last point outside is 0.98 V
-test bandgap-op-hand {the ref_op bench gives 0.98 V as the lowest working VRECT of a clipped supply} -body {
+#   2.4 V below 0.99 V, and the sweep steps down from 2.4 V by 50 mV, so the
+#   highest point outside is 0.95 V
+test bandgap-op-hand {the ref_op bench gives 0.95 V as the lowest working VRECT of a clipped supply} -body {
     set stub ".subckt bandgap VRECT GND VREF\nB1 VREF GND V=min(v(VRECT), 1.0)\nR3 vbg GND 1k\nV1 c1 0 1.1\nV2 ve 0 0.3\nV3 c2 0 1.0\nV4 e2 0 0.4\n.ends"
     set figures [stub_run op_hand ref_op $stub {vrect_min_v vref_v vce_max_v}]
     lmap name {vrect_min_v vref_v vce_max_v} {format %.3f [dict get $figures $name]}
-} -result {0.980 1.000 0.800}
+} -result {0.950 1.000 0.800}
 
 #   ref_noise: 10 kohm at 27 C gives sqrt(4 k T R (100 kHz - 10 Hz)) = 4.071 uVrms
 test bandgap-noise-hand {the ref_noise bench gives the thermal noise of a 10 kohm resistor} -body {

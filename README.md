@@ -9,7 +9,7 @@ The three cells of the link and the LDO's reference are built, each with its lay
 | `power_osc` | complementary cross-coupled hv pair with no tail source, NMOS footer split into six binary-weighted slices (the drive code, one gate pin each), start pulse on EN, split `cap_cmim` tank, p+ guard ring | VDD GND EN CODE0 to CODE5 LP_P LP_N |
 | `rectifier` | full-wave bridge of cross-coupled hv NMOS and hv PMOS whose gates are coupled from the opposite secondary node through 1 pF, held within a threshold of VRECT by a diode-connected PMOS clamp and at VRECT through rppd, gate reset PMOS to VRECT while EN is low, split secondary capacitor, hold-down NMOS on STOP, p+ guard ring | LS_P LS_N VRECT GND STOP EN |
 | `reservoir` | 120 pF `cap_cmim` array | VRECT GND |
-| `bandgap` | Brokaw npn13G2 core (8 and 64 units in a common-centroid array with a ring of dummies) with hv NMOS cascodes, a degenerated hv PMOS mirror, a current-limited hv PMOS output stage, start-up circuit and an RC output filter, p+ guard ring | VRECT GND VREF |
+| `bandgap` | Brokaw npn13G2 core (8 and 64 units in a common-centroid array with a ring of 38 dummies shorted to VRECT) with hv NMOS cascodes, a degenerated hv PMOS mirror, a current-limited hv PMOS output stage, start-up circuit and an RC output filter, p+ guard ring | VRECT GND VREF |
 
 The error amplifier, the LDO and the controller are not built yet, and `signoff/pending` lists every row, cell, fault and view that is still open, and every figure of the project's own checks that misses.
 
@@ -92,13 +92,13 @@ The bandgap is extracted by signoff's own Magic extraction (`extracted = ""` for
 | Bench | Circuit | Figures | Project rows |
 |---|---|---|---|
 | ref | `bandgap` at VRECT 2.4 V, .dc temperature sweeps from 27 °C up to 125 °C and down to -40 °C, each from its own operating point | vref_v, vref_27, drift_ppm (largest less least over 165 K, over the value at 27 °C) | the locked stretch row reference_drift |
-| ref_op | .dc sweep of VRECT from 3.6 V down to 0 V | vce_max_v over every npn13G2, vref_v at 2.4 V, vrect_min_v (the highest VRECT at which the reference lies more than 1% from its value at 2.4 V) | vce_max_v at most 1.5 V, vrect_min_v at most 1.8 V |
+| ref_op | .dc sweeps of VRECT from 2.4 V up to 3.6 V and down to 0 V, in steps of 50 mV | vce_max_v over every npn13G2, vref_v at 2.4 V, vrect_min_v (the highest VRECT at which the reference lies more than 1% from its value at 2.4 V) | vce_max_v at most 1.5 V, vrect_min_v at most 1.8 V, both left out of the configuration and listed in `signoff/pending`, because the sweep takes minutes on the extraction |
 | ref_noise | .noise of VREF from 10 Hz to 100 kHz at VRECT 2.4 V | vref_uvrms | at most 45 µVrms over the divider gain |
-| ref_startup | VRECT ramps from 0 to 2.1 V in 100 ns and in 10 µs | vref_v (operating point at 2.1 V), t_settle_us (after the ramp's end, into 1% of that point for good), vce_max_v | vce_max_v at most 1.5 V |
+| ref_startup | VRECT ramps from 0 to 2.1 V in 100 ns and in 10 µs | vref_v (operating point at 2.1 V), t_settle_us (after the ramp's end, into 1% of that point for good), vce_max_v | vce_max_v at most 1.5 V (t_settle_us at most 1 µs is listed in `signoff/pending` while it misses) |
 | ref_burst | VRECT from 2.0 to 2.7 V at 20 MHz with edges of 50 mV/ns, from the operating point at 2.0 V | vref_v (before the bursts), vref_min_v, vref_max_v, vref_mean_v, vref_ripple_mvpp, vref_shift_mv (over the second µs of bursts), vce_max_v | vref_min_v and vref_max_v inside the VOUT band of 1.455 to 1.545 V scaled to the reference, vce_max_v at most 1.5 V |
 | ref_offset | operating point at VRECT 2.4 V, 40 fixed-seed mismatch samples at tt | vref_v | every sample inside the scaled VOUT band |
 
-Both .dc benches start from a working operating point and sweep away from it, because a sweep that passes through low VRECT or starts from nothing can land on the saturated equilibrium. tests/bandgap.test runs each bench deck on a stand-in cell with a known answer: a divider with a resistor of known temperature coefficient for drift_ppm, a clipped supply for vrect_min_v, one resistor's thermal noise for vref_uvrms, a tenth of VRECT for the ripple and the shift, and an RC for t_settle_us.
+Both .dc benches start from a working operating point, with a nodeset on every inner net, and sweep away from it, because a sweep that passes through low VRECT or starts from nothing can land on the saturated equilibrium. tests/bandgap.test runs each bench deck on a stand-in cell with a known answer: a divider with a resistor of known temperature coefficient for drift_ppm, a clipped supply for vrect_min_v, one resistor's thermal noise for vref_uvrms, a tenth of VRECT for the ripple and the shift, and an RC for t_settle_us.
 
 ## Drive code and VRECT window
 

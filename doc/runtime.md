@@ -59,3 +59,18 @@ The spec check runs 5 osc, 20 link, 5 idle and 20 burst decks, about 470 s of si
 The trim bench runs up to seven transients of 300 ns, six for the search over the code set and one at the settled code. The burst bench runs until two whole cycles have passed at the LDO's own 60 uA, 2.8 us at this window, with a 0.2 ns step limit so that the oscillator's idle spans pass quickly. At 0.5 ns the peak VRECT read 11 mV low against a 50 ps limit at tt, which the 2.7 V row can't afford. The run times of these benches on the merged extraction were not measured one by one in this commit. A whole `signoff run` on the design machine, with the own tests running beside it for part of the time, spent 482 s in its spec check, which now runs 5 osc, 20 link, 5 idle, 30 burst and 15 trim decks.
 
 `cunlink size` reads the study record and chooses the window again, which takes about 15 s of Tcl on top of the co-design.
+
+## Bandgap benches
+
+The bandgap is simulated on signoff's own flat extraction (capacitance only), which holds 184 npn13G2 units (72 working units and the 38 dummies of the ring, shorted to VRECT, plus the four segments of every rppd chain as separate devices). The times below are wall-clock times of the runs of one `signoff run signoff/cunlink.toml` on the 8-core design machine at the commit that shorted the dummy ring to VRECT, taken from the time stamps of each run's deck and log. The runs shared the machine with the link benches and with each other, so they overstate a run on an idle core.
+
+| Bench | Runs | Time of one run |
+|---|---|---|
+| ref | 5 corners | 56 to 78 s |
+| ref_noise | 5 corners | 14 to 25 s |
+| ref_startup | 5 corners, ramps of 100 ns and 10 us | 18 to 30 s (100 ns), 60 to 74 s (10 us) |
+| ref_burst | 5 corners, 3 us | 70 to 317 s |
+| ref_offset | 40 mismatch samples at tt | 12 s, one sample 163 s |
+| ref_op | 5 corners | 16 to 254 s, more than 11 minutes at ss_hot |
+
+Most of the time goes to ngspice's gmin stepping, which the kit's npn13G2 model sets off at its self-heating node when the operating point is sought. A first layout tied the dummy ring to GND, and then the operating points at ss_cold failed outright and the temperature sweep jumped between branches. ref_op is left out of the configuration for its run time and listed in `signoff/pending`. The five bandgap benches in the configuration add about 2,300 s of single-thread time, about 20 minutes on two cores.
