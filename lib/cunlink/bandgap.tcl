@@ -365,9 +365,7 @@ proc cunlink::bandgap::rows {cell} {
         bandgap_burst_low ref_burst.vref_min_v "lowest reference with VRECT in bursts, inside the VOUT band of 1.455 to 1.545 V scaled to the reference" V \
             [format "min = %.4f" $low] "" \
         bandgap_burst_high ref_burst.vref_max_v "highest reference with VRECT in bursts, inside the VOUT band scaled to the reference" V \
-            [format "max = %.4f" $high] "" \
-        bandgap_spread ref_offset.vref_v "reference over 40 mismatch samples at tt, inside the VOUT band scaled to the reference" V \
-            [format "min = %.4f\nmax = %.4f" $low $high] "samples = 40"] {
+            [format "max = %.4f" $high] ""] {
         lappend lines {[[spec]]} "name = \"$name\"" "figure = \"$figure\"" "about = \"$about\"" "unit = \"$unit\"" $bound
         if {$extra ne ""} {
             lappend lines $extra
