@@ -1,7 +1,6 @@
 # Bandgap layout
 
 import json
-import math
 import os
 import re
 import sys
@@ -9,6 +8,7 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import parts  # noqa: E402
 import place  # noqa: E402
 
 CELL = "bandgap"
@@ -49,26 +49,6 @@ CHAINS = {
 }
 GROUP = re.compile(r"(Q1|Q2|QD|R1|R2|RS1|RS2|RS3|RS5|RV|RO)_(\d+)")
 
-# npn array, um
-NPN_PITCH_X = 5.8
-NPN_PITCH_Y = 6.21
-MAX_ASPECT = 1.5
-EMITTER_TRACK = {"Q1": (-0.70, -0.25), "Q2": (0.25, 0.70)}
-COLLECTOR_TRACK = {"Q1": (1.45, 1.90), "Q2": (2.20, 2.65)}
-COLLECTOR_STUB = 0.2
-BASE_PAD = 0.3
-SPINE = 0.6
-DUMMY_STRAP = 0.3
-DUMMY_RISER = 1.2
-
-# resistor rows, um
-RES_SPACE = 0.6
-LINK_TRACKS = (("Metal2", 0.45), ("Metal3", 1.45))
-LINK_WIDTH = 0.5
-LANE = 0.5
-LANE_PITCH = 1.2
-LANE_STEP = 1.0
-
 # MOS rows, um
 BUS_NEAR = 0.7
 BUS_FAR = 1.1
@@ -84,6 +64,10 @@ OXIDE_MARGIN = 0.62
 # routing, um
 TRACK = 0.6
 TRACK_PITCH = 1.2
+LANE = 0.5
+LANE_PITCH = 1.2
+LANE_STEP = 1.0
+DUMMY_RISER = 1.2
 LANE_SPACE = 0.5
 PAD = 1.8
 CAP_GAP = 0.6
@@ -156,8 +140,8 @@ def read_sizes(path):
         for name in groups[prefix]:
             if sizes[name]["nx"] != 1 or sizes[name]["m"] != 1:
                 fail(f"{name} must be one npn13G2 unit with nx = 1 and m = 1 to sit in the array")
-    columns, rows = choose_grid(len(groups["Q1"]) + len(groups["Q2"]))
-    ring = 2 * (columns + rows) + 4
+    columns, rows = parts.choose_grid(len(groups["Q1"]) + len(groups["Q2"]))
+    ring = parts.dummy_count(columns, rows, "ring")
     if len(groups["QD"]) != ring:
         fail(f"sizes file {path} has {len(groups['QD'])} QD_<k> dummies, but the {columns} x {rows} array "
              f"needs a ring of {ring}")
@@ -182,419 +166,6 @@ def read_sizes(path):
         if min(cap["w"], cap["l"]) < 1.14 or cap["w"] * cap["l"] > 5625.0:
             fail(f"cap_cmim {name} {cap['w']} x {cap['l']} um is outside the kit's 1.14 um and 5625 um2 limits")
     return sizes, groups
-
-
-def shifted(box, x, y):
-    return (x + box.left, y + box.bottom, x + box.right, y + box.top)
-
-
-def pin_box(canvas, cell, layer, text, x, y):
-    """Pin shape of a PCell terminal found by the label that the PCell writes on the TEXT layer."""
-    label = None
-    for shape in cell.shapes(canvas.layout.layer(63, 0)).each():
-        if shape.is_text() and shape.text_string == text:
-            label = shape.dtext.trans.disp
-    if label is None:
-        fail(f"{cell.name} has no {text} label")
-    for box in canvas.boxes(cell, layer):
-        if box.contains(label):
-            return shifted(box, x, y)
-    fail(f"{cell.name} has no {layer} under its {text} label")
-
-
-def centre(box):
-    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-
-
-def vline(canvas, metal, x, y1, y2, width=LANE):
-    canvas.rect(metal, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
-
-
-def hline(canvas, metal, y, x1, x2, width=LANE):
-    canvas.rect(metal, min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
-
-
-def join(canvas, lower, upper, x1, y1, x2, y2):
-    """Vias from metal lower up to metal upper inside a box that both already cover."""
-    first, last = place.METALS.index(lower), place.METALS.index(upper)
-    for level in range(first, last):
-        if level > first:
-            canvas.rect(place.METALS[level], x1, y1, x2, y2)
-        canvas.vias(place.METALS[level], x1, y1, x2, y2)
-
-
-def gate_bar(canvas, row, side, x_from):
-    """Gate bar of a MosRow run out to x_from, where a neighbouring row's stack serves it.
-
-    Contacts are placed over this row's own gates only, since a second array over the shared stack would
-    land off the pitch of the first.
-    """
-    center = row.gate_center(side)
-    bar_low, bar_high = center - row.BAR_HEIGHT / 2, center + row.BAR_HEIGHT / 2
-    if side == "top":
-        finger_low, finger_high = row.y1, bar_low
-    else:
-        finger_low, finger_high = bar_high, row.y0
-    for left, right in row.gates:
-        canvas.rect("GatPoly", left, finger_low, right, finger_high)
-    left, right = min(row.gates[0][0], x_from), max(row.gates[-1][1], x_from)
-    canvas.rect("GatPoly", left, bar_low, right, bar_high)
-    canvas.contacts(row.gates[0][0] + 0.07, bar_low + 0.07, row.gates[-1][1] - 0.07, bar_high - 0.07)
-    canvas.rect("Metal1", left, center - 0.13, right, center + 0.13)
-
-
-def choose_grid(total):
-    """Columns and rows that hold exactly total units, the squarest in um."""
-    best = None
-    for columns in range(1, total + 1):
-        if total % columns:
-            continue
-        rows = total // columns
-        width, height = columns * NPN_PITCH_X, rows * NPN_PITCH_Y
-        skew = abs(math.log(width / height))
-        if skew > math.log(MAX_ASPECT):
-            continue
-        if best is None or skew < best[0]:
-            best = (skew, columns, rows)
-    if best is None:
-        fail(f"{total} npn13G2 units fill no array within an aspect ratio of {MAX_ASPECT}")
-    return best[1], best[2]
-
-
-def centroid_pattern(columns, rows, count):
-    """Slots of the small device, in pairs mirrored through the array's centre, spread as far apart as they go."""
-    chosen = []
-    if count % 2:
-        if columns % 2 == 0 or rows % 2 == 0:
-            fail(f"an odd Q1 count ({count}) needs an array with a centre unit, not {columns} x {rows}")
-        chosen.append(((columns - 1) // 2, (rows - 1) // 2))
-
-    def edge(slot):
-        return min(slot[0] + 0.5, columns - 0.5 - slot[0], slot[1] + 0.5, rows - 0.5 - slot[1])
-
-    middle = ((columns - 1) / 2, (rows - 1) / 2)
-    while len(chosen) < count:
-        best = None
-        for row in range(rows):
-            for column in range(columns):
-                slot = (column, row)
-                mirror = (columns - 1 - column, rows - 1 - row)
-                if slot in chosen or mirror == slot:
-                    continue
-                spread = min([math.dist(slot, other) for other in chosen + [mirror]] + [2 * edge(slot)])
-                key = (round(spread, 6), -math.dist(slot, middle), -row, -column)
-                if best is None or key > best[0]:
-                    best = (key, slot, mirror)
-        chosen += [best[1], best[2]]
-    return set(chosen)
-
-
-class NpnArray:
-    """Q1 and Q2 units in one array with a ring of dummies, on shared substrate rings."""
-
-    def __init__(self, canvas, groups, left, bottom):
-        self.canvas = canvas
-        small, large = len(groups["Q1"]), len(groups["Q2"])
-        self.columns, self.rows = choose_grid(small + large)
-        self.pattern = centroid_pattern(self.columns, self.rows, small)
-
-        # size a unit in a layout of its own, so that no unplaced variant lands in the GDS
-        probe = place.Canvas("probe")
-        unit = probe.pcell("npn13G2", {"Nx": 1}, 0.0, 0.0)
-        self.unit_box = unit.dbbox()
-        self.x0 = place.snap(left - self.unit_box.left)
-        self.y0 = place.snap(bottom - self.unit_box.bottom)
-        self.left = left
-        self.bottom = bottom
-        self.right = self.x(self.columns + 1) + self.unit_box.right
-        self.top = self.y(self.rows + 1) + self.unit_box.top
-
-        # put Q1's spines on the left, Q2's on the right and vbg in the right gap
-        left_x, right_x = self.x(0), self.x(self.columns + 1)
-        gap_x = (self.x(self.columns) + right_x) / 2
-        self.spines = {
-            "c1": left_x - 1.3, "ve": left_x + 1.3,
-            "c2": right_x - 1.3, "e2": right_x + 1.3,
-            "vbg": gap_x,
-        }
-
-    def x(self, column):
-        return self.x0 + column * NPN_PITCH_X
-
-    def y(self, row):
-        return self.y0 + row * NPN_PITCH_Y
-
-    def draw(self):
-        canvas = self.canvas
-        last_column, last_row = self.columns + 1, self.rows + 1
-        pins = {}
-        for row in range(last_row + 1):
-            for column in range(last_column + 1):
-                x, y = self.x(column), self.y(row)
-                cell = canvas.pcell("npn13G2", {"Nx": 1}, x, y)
-                pins[(column, row)] = {
-                    "C": pin_box(canvas, cell, "Metal1", "C", x, y),
-                    "B": pin_box(canvas, cell, "Metal1", "B", x, y),
-                    "E": pin_box(canvas, cell, "Metal2", "E", x, y),
-                }
-        self.pins = pins
-        base = pins[(1, 1)]["B"]
-        self.base = (base[1] - self.y(1), base[3] - self.y(1))
-
-        # short every dummy and run the dummy ring together on Metal1
-        strap = DUMMY_STRAP
-        for (column, row), pin in pins.items():
-            if 1 <= column <= self.columns and 1 <= row <= self.rows:
-                continue
-            x = self.x(column)
-            canvas.rect("Metal1", x - strap, pin["B"][1], x + strap, pin["C"][3])
-        for column in (0, last_column):
-            x = self.x(column)
-            canvas.rect("Metal1", x - strap, pins[(0, 0)]["B"][1], x + strap, pins[(0, last_row)]["C"][3])
-        for row in (0, last_row):
-            low, high = pins[(0, row)]["B"][1], pins[(0, row)]["B"][3]
-            canvas.rect("Metal1", self.x(0) - strap, low, self.x(last_column) + strap, high)
-
-        gap_x = self.spines["vbg"]
-        for row in range(1, self.rows + 1):
-            y = self.y(row)
-
-            # run the base bars together to a stack in the right gap
-            low, high = pins[(1, row)]["B"][1], pins[(1, row)]["B"][3]
-            canvas.rect("Metal1", pins[(1, row)]["B"][0], low, gap_x + BASE_PAD, high)
-            middle = (low + high) / 2
-            canvas.stack("Metal1", "Metal4", gap_x - BASE_PAD, middle - 0.2, gap_x + BASE_PAD, middle + 0.2)
-
-            # run the emitter and collector tracks over the whole row
-            first, last = self.x(1), self.x(self.columns)
-            tracks = {
-                "ve": (EMITTER_TRACK["Q1"], self.spines["ve"] - SPINE / 2, last + 0.925),
-                "e2": (EMITTER_TRACK["Q2"], first - 0.925, self.spines["e2"] + SPINE / 2),
-                "c1": (COLLECTOR_TRACK["Q1"], self.spines["c1"] - SPINE / 2, last + COLLECTOR_STUB),
-                "c2": (COLLECTOR_TRACK["Q2"], first - COLLECTOR_STUB, self.spines["c2"] + SPINE / 2),
-            }
-            for net, ((low, high), start, end) in tracks.items():
-                canvas.rect("Metal3", start, y + low, end, y + high)
-                spine = self.spines[net]
-                canvas.vias("Metal3", spine - SPINE / 2, y + low, spine + SPINE / 2, y + high)
-
-            # drop each unit onto its own tracks, the same way for Q1 and Q2
-            for column in range(1, self.columns + 1):
-                x = self.x(column)
-                group = "Q1" if (column - 1, row - 1) in self.pattern else "Q2"
-                emitter = EMITTER_TRACK[group]
-                for offset in (-0.205, 0.205):
-                    canvas.array("Via2", x + offset - 0.095, y + emitter[0], x + offset + 0.095, y + emitter[1],
-                                 0.19, 0.22)
-                collector = pins[(column, row)]["C"]
-                stub_top = y + COLLECTOR_TRACK["Q2"][1]
-                canvas.rect("Metal2", x - COLLECTOR_STUB, collector[1], x + COLLECTOR_STUB, stub_top)
-                canvas.rect("Via1", x - 0.095, (collector[1] + collector[3]) / 2 - 0.095,
-                            x + 0.095, (collector[1] + collector[3]) / 2 + 0.095)
-                track = COLLECTOR_TRACK[group]
-                canvas.array("Via2", x - 0.095, y + track[0], x + 0.095, y + track[1], 0.19, 0.22)
-
-        # draw the spines over the active rows
-        low = self.y(1) + min(EMITTER_TRACK["Q1"][0], self.base[0]) - 0.2
-        high = self.y(self.rows) + COLLECTOR_TRACK["Q2"][1]
-        for net, x in self.spines.items():
-            canvas.rect("Metal4", x - SPINE / 2, low, x + SPINE / 2, high)
-        self.spine_low, self.spine_high = low, high
-
-    def report(self):
-        lines = []
-        for row in reversed(range(self.rows)):
-            lines.append("".join("1" if (column, row) in self.pattern else "2" for column in range(self.columns)))
-        return lines
-
-
-def interleave(first, second):
-    """Order of two chains in one row: pairs of slots mirrored about the middle go to one chain each."""
-    total = first + second
-    order = [None] * total
-    pairs = total // 2
-    singles = {"A": first % 2, "B": second % 2}
-    middle = []
-    if total % 2:
-        order[pairs] = "A" if singles["A"] else "B"
-    elif singles["A"]:
-        # split the innermost pair, since an odd count cannot be mirrored
-        middle = [pairs - 1]
-        order[pairs - 1], order[pairs] = "A", "B"
-    free = [index for index in range(pairs) if index not in middle]
-    wanted = first // 2
-    picks = {free[int((k + 0.5) * len(free) / wanted)] for k in range(wanted)}
-    for index in free:
-        label = "A" if index in picks else "B"
-        order[index] = label
-        order[total - 1 - index] = label
-    return order
-
-
-class ResistorRow:
-    """Equal rppd units in a row, chained in series with links above and below, one track level a chain."""
-
-    def __init__(self, canvas, width, length, slots, chains):
-        """slots: chain name or None (a dummy) for each unit from left to right; chains: name -> (start net,
-        end net, side of the start, link track index, True to start at the right)."""
-        self.canvas = canvas
-        self.params = {"w": place.micron(width), "l": place.micron(length), "b": "0"}
-        probe = place.Canvas("probe")
-        cell = probe.pcell("rppd", self.params, 0.0, 0.0)
-        self.body = cell.dbbox()
-        self.pitch = place.snap(self.body.width() + RES_SPACE)
-        self.slots = slots
-        self.chains = chains
-        heads = probe.boxes(cell, "Metal1")
-        self.head_offsets = (min(box.bottom for box in heads), max(box.top for box in heads))
-        self.width = (len(slots) - 1) * self.pitch + self.body.width()
-        self.height = self.head_offsets[1] - self.head_offsets[0] + 2 * self.track_reach()
-
-    @staticmethod
-    def track_reach():
-        return LINK_TRACKS[-1][1] + LINK_WIDTH
-
-    def place(self, left, bottom):
-        """Put the row's left edge at left and the outer edge of its lower tracks at bottom."""
-        self.x0 = place.snap(left - self.body.left)
-        self.y0 = place.snap(bottom + self.track_reach() - self.head_offsets[0])
-        self.left = left
-        self.right = left + self.width
-        self.bottom = bottom
-        self.top = bottom + self.height
-        self.head_low = self.y0 + self.head_offsets[0]
-        self.head_high = self.y0 + self.head_offsets[1]
-        return self
-
-    def slot_x(self, index):
-        return self.x0 + index * self.pitch
-
-    def draw(self):
-        canvas = self.canvas
-        heads = []
-        for index in range(len(self.slots)):
-            x = self.slot_x(index)
-            cell = canvas.pcell("rppd", self.params, x, self.y0)
-            found = sorted((shifted(box, x, self.y0) for box in canvas.boxes(cell, "Metal1")), key=lambda box: box[1])
-            if len(found) != 2:
-                fail(f"the rppd PCell drew {len(found)} Metal1 heads where 2 were expected")
-            heads.append({"bottom": found[0], "top": found[1]})
-        self.heads = heads
-
-        # link each chain in series, turning at alternate ends
-        other = {"top": "bottom", "bottom": "top"}
-        terminals = []
-        for name, (start, end, start_side, track, backwards) in self.chains.items():
-            members = [index for index, slot in enumerate(self.slots) if slot == name]
-            if backwards:
-                members.reverse()
-            link_side = other[start_side]
-            for index, (one, two) in enumerate(zip(members, members[1:])):
-                side = link_side if index % 2 == 0 else other[link_side]
-                self.link(heads[one][side], heads[two][side], side, track)
-            if len(members) == 1:
-                end_side = other[start_side]
-            else:
-                last_link = link_side if (len(members) - 2) % 2 == 0 else other[link_side]
-                end_side = other[last_link]
-            terminals.append((start, heads[members[0]][start_side], start_side))
-            terminals.append((end, heads[members[-1]][end_side], end_side))
-        for index, slot in enumerate(self.slots):
-            if slot is None:
-                terminals += [("GND", heads[index]["bottom"], "bottom"), ("GND", heads[index]["top"], "top")]
-        self.terminals = terminals
-
-    def track_y(self, side, track):
-        metal, offset = LINK_TRACKS[track]
-        if side == "top":
-            return metal, self.head_high + offset + LINK_WIDTH / 2
-        return metal, self.head_low - offset - LINK_WIDTH / 2
-
-    def link(self, one, two, side, track):
-        canvas = self.canvas
-        metal, y = self.track_y(side, track)
-        for head in (one, two):
-            x1, y1, x2, y2 = head
-            canvas.rect("Metal2", x1, y1, x2, y2)
-            canvas.vias("Metal1", x1, y1, x2, y2)
-            if metal == "Metal3":
-                canvas.rect("Metal3", x1, y1, x2, y2)
-                canvas.vias("Metal2", x1, y1, x2, y2)
-            width = min(LINK_WIDTH, x2 - x1)
-            vline(canvas, metal, (x1 + x2) / 2, (y1 + y2) / 2, y, width)
-        hline(canvas, metal, y, centre(one)[0] - min(LINK_WIDTH, one[2] - one[0]) / 2,
-              centre(two)[0] + min(LINK_WIDTH, two[2] - two[0]) / 2, LINK_WIDTH)
-
-    def lift(self, head):
-        """Stack from a head up to Metal4, stretched away from the body to give the upper pads their area."""
-        x1, y1, x2, y2 = head
-        if y1 > self.y0:
-            y2 = max(y2, y1 + 0.5)
-        else:
-            y1 = min(y1, y2 - 0.5)
-        self.canvas.rect("Metal1", x1, y1, x2, y2)
-        self.canvas.stack("Metal1", "Metal4", x1, y1, x2, y2)
-        return (x1, y1, x2, y2)
-
-
-class Wires:
-    """Routing shapes on Metal2 to TopMetal1 with their nets, refusing a shape that comes too near another net."""
-
-    SPACING = {"Metal2": 0.24, "Metal3": 0.24, "Metal4": 0.24, "Metal5": 0.24, "TopMetal1": 1.64}
-
-    def __init__(self, canvas):
-        self.canvas = canvas
-        self.shapes = {layer: [] for layer in self.SPACING}
-
-    def rect(self, layer, net, x1, y1, x2, y2):
-        x1, x2 = sorted((x1, x2))
-        y1, y2 = sorted((y1, y2))
-        space = self.SPACING[layer] - 1e-6
-        for other, box in self.shapes[layer]:
-            if other == net:
-                continue
-            if x1 < box[2] + space and box[0] < x2 + space and y1 < box[3] + space and box[1] < y2 + space:
-                fail(f"{layer} of {net} at ({x1:.2f}, {y1:.2f}) to ({x2:.2f}, {y2:.2f}) comes within "
-                     f"{self.SPACING[layer]} um of {other} at ({box[0]:.2f}, {box[1]:.2f}) to "
-                     f"({box[2]:.2f}, {box[3]:.2f})")
-        self.shapes[layer].append((net, (x1, y1, x2, y2)))
-        self.canvas.rect(layer, x1, y1, x2, y2)
-
-    def vline(self, layer, net, x, y1, y2, width=TRACK):
-        self.rect(layer, net, x - width / 2, y1, x + width / 2, y2)
-
-    def hline(self, layer, net, y, x1, x2, width=TRACK):
-        self.rect(layer, net, x1, y - width / 2, x2, y + width / 2)
-
-    def stack(self, lower, upper, net, x1, y1, x2, y2):
-        """Pads from lower to upper with vias between; only the pads above Metal1 are checked."""
-        first, last = place.METALS.index(lower), place.METALS.index(upper)
-        for level in range(first, last + 1):
-            metal = place.METALS[level]
-            if metal in self.SPACING:
-                self.rect(metal, net, x1, y1, x2, y2)
-            else:
-                self.canvas.rect(metal, x1, y1, x2, y2)
-        for level in range(first, last):
-            self.canvas.vias(place.METALS[level], x1, y1, x2, y2)
-
-    def via(self, lower, x1, y1, x2, y2):
-        self.canvas.vias(lower, x1, y1, x2, y2)
-
-    def free_x(self, layer, low, high, y1, y2, width, near):
-        """An x in (low, high) nearest near where a vertical line of width from y1 to y2 meets no other shape."""
-        space = self.SPACING[layer]
-        blocked = []
-        for _, box in self.shapes[layer]:
-            if box[1] < max(y1, y2) + space and min(y1, y2) - space < box[3]:
-                blocked.append((box[0] - space - width / 2, box[2] + space + width / 2))
-        candidates = []
-        for lo, hi in place.subtract((low + width / 2, high - width / 2), blocked):
-            if hi - lo > 0:
-                candidates.append(min(max(near, lo), hi))
-        if not candidates:
-            return None
-        return place.snap(min(candidates, key=lambda x: abs(x - near)))
 
 
 class Device:
@@ -627,7 +198,7 @@ class Floorplan:
         self.canvas = canvas
         self.sizes = sizes
         self.groups = groups
-        self.wires = Wires(canvas)
+        self.wires = parts.Wires(canvas)
         self.report = []
         self.devices = {name: Device(name, sizes[name]) for name, (model, _) in SINGLES.items() if model in PCELLS}
         self.content_x = RING_WIDTH + RING_GAP
@@ -661,24 +232,26 @@ class Floorplan:
         canvas = self.canvas
         groups = self.groups
         unit = self.sizes[groups["R1"][0]]
-        order = interleave(len(groups["R1"]), len(groups["R2"]))
-        slots = [None] + ["R1" if label == "A" else "R2" for label in order] + [None]
-        chains = {"R1": ("e2", "ve", "top", 0, False), "R2": ("ve", "GND", "top", 1, False)}
-        row = ResistorRow(canvas, unit["w"], unit["l"], slots, chains)
+        slots = [None] + parts.interleave({"R1": len(groups["R1"]), "R2": len(groups["R2"])}) + [None]
+        chains = {"R1": parts.Chain("e2", "ve"), "R2": parts.Chain("ve", "GND")}
+        row = parts.ResistorRow(canvas, unit["w"], unit["l"], slots, chains, "GND")
 
         # place the array over the emitter row and two collection lanes
         row_bottom = self.content_y
         lanes_low = row_bottom + row.height + LANE_SPACE
         lanes = {"ve": lanes_low + LANE / 2, "e2": lanes_low + LANE_PITCH + LANE / 2}
-        array = NpnArray(canvas, groups, self.content_x, lanes_low + LANE_PITCH + LANE + 0.8)
+        units = parts.centroid_rows({"Q1": len(groups["Q1"]), "Q2": len(groups["Q2"])})
+        array = parts.NpnArray(canvas, units, {"Q1": UNITS["Q1"], "Q2": UNITS["Q2"]}, "ring", UNITS["QD"]["c"],
+                               self.content_x, lanes_low + LANE_PITCH + LANE + 0.8)
         array.draw()
         self.array = array
         self.report.append(f"npn array {array.columns} x {array.rows} units in a ring of dummies, "
                            f"{array.right - array.left:.2f} x {array.top - array.bottom:.2f} um, Q1 (1) among "
                            f"Q2 (2):")
-        self.report += ["  " + line for line in array.report()]
+        self.report += ["  " + line for line in array.report({"Q1": "1", "Q2": "2"})]
         for net, x in array.spines.items():
-            self.wires.shapes["Metal4"].append((net, (x - SPINE / 2, array.spine_low, x + SPINE / 2, array.spine_high)))
+            box = (x - parts.SPINE / 2, array.spine_low, x + parts.SPINE / 2, array.spine_high)
+            self.wires.shapes["Metal4"].append((net, box))
 
         # centre the emitter row under the array
         row.place(place.snap((array.left + array.right - row.width) / 2), row_bottom)
@@ -695,12 +268,12 @@ class Floorplan:
                 continue
             spine = array.spines[net]
             self.wires.via("Metal3", x - width / 2, y - LANE / 2, x + width / 2, y + LANE / 2)
-            self.wires.hline("Metal3", net, y, min(x - width / 2, spine - SPINE / 2),
-                             max(x + width / 2, spine + SPINE / 2), LANE)
+            self.wires.hline("Metal3", net, y, min(x - width / 2, spine - parts.SPINE / 2),
+                             max(x + width / 2, spine + parts.SPINE / 2), LANE)
         for net in ("ve", "e2"):
             x, y = array.spines[net], lanes[net]
-            self.wires.rect("Metal4", net, x - SPINE / 2, y - LANE / 2, x + SPINE / 2, array.spine_low)
-            self.wires.via("Metal3", x - SPINE / 2, y - LANE / 2, x + SPINE / 2, y + LANE / 2)
+            self.wires.rect("Metal4", net, x - parts.SPINE / 2, y - LANE / 2, x + parts.SPINE / 2, array.spine_low)
+            self.wires.via("Metal3", x - parts.SPINE / 2, y - LANE / 2, x + parts.SPINE / 2, y + LANE / 2)
 
         # bring the dummy ring out to its riser inside the left side of the guard ring
         bar = array.pins[(0, array.rows + 1)]["B"]
@@ -790,7 +363,7 @@ class Floorplan:
         mc1, mc2 = cascodes
         stack = (mc1.row.x1 + 1.0, mc1.row.x1 + 1.0 + STACK_WIDTH)
         pad = mc1.row.gate(canvas, "bottom", stack, metal="Metal3")
-        gate_bar(canvas, mc2.row, "bottom", stack[1])
+        parts.gate_bar(canvas, mc2.row, "bottom", stack[1])
         self.vcasc_gate = (stack, pad)
         for metal in ("Metal2", "Metal3"):
             wires.shapes[metal].append(("vcasc", (stack[0], pad[0], stack[1], pad[1])))
@@ -806,7 +379,7 @@ class Floorplan:
             "MP3": mp3.row.gate(canvas, "top", x_stack, metal="Metal3"),
             "MP4": mp4.row.gate(canvas, "top", mp4_stack, metal="Metal4"),
         }
-        gate_bar(canvas, mp2.row, "top", d1_stack[1])
+        parts.gate_bar(canvas, mp2.row, "top", d1_stack[1])
         del pads["MP2"]
         for name, stack_x, net in (("MP1", d1_stack, "d1"), ("MP3", x_stack, "x"), ("MP4", mp4_stack, "d1")):
             low, high = pads[name]
@@ -840,11 +413,11 @@ class Floorplan:
             wires.rect("Metal3", device.nets["S"], *box)
             self.sources[device.nets["S"]] = box
         c1, c2 = array.spines["c1"], array.spines["c2"]
-        wires.rect("Metal3", "c1", c1 - SPINE / 2, collector_bus[0], mc1.row.x1 + 0.1, collector_bus[1])
-        wires.rect("Metal3", "c2", mc2.row.x0 - 0.1, collector_bus[0], c2 + SPINE / 2, collector_bus[1])
+        wires.rect("Metal3", "c1", c1 - parts.SPINE / 2, collector_bus[0], mc1.row.x1 + 0.1, collector_bus[1])
+        wires.rect("Metal3", "c2", mc2.row.x0 - 0.1, collector_bus[0], c2 + parts.SPINE / 2, collector_bus[1])
         for net, x in (("c1", c1), ("c2", c2)):
-            wires.rect("Metal4", net, x - SPINE / 2, array.spine_high, x + SPINE / 2, collector_bus[1])
-            wires.via("Metal3", x - SPINE / 2, collector_bus[0], x + SPINE / 2, collector_bus[1])
+            wires.rect("Metal4", net, x - parts.SPINE / 2, array.spine_high, x + parts.SPINE / 2, collector_bus[1])
+            wires.via("Metal3", x - parts.SPINE / 2, collector_bus[0], x + parts.SPINE / 2, collector_bus[1])
 
         # tie the substrate under the cascodes to the left side of the guard ring
         tap_high = collector_bus[1] - 0.05
@@ -881,15 +454,13 @@ class Floorplan:
 
         # interleave RS1 and RS2 between dummies, with RS3 and RS5 beside them
         unit = sizes[groups["RS1"][0]]
-        order = interleave(len(groups["RS1"]), len(groups["RS2"]))
-        slots = [None] + ["RS1" if label == "A" else "RS2" for label in order] + [None]
-        rows = [ResistorRow(canvas, unit["w"], unit["l"], slots,
-                            {"RS1": ("VRECT", "s1", "top", 0, True), "RS2": ("VRECT", "s2", "top", 1, False)})]
-        for prefix, track in (("RS3", 0), ("RS5", 0)):
+        slots = [None] + parts.interleave({"RS1": len(groups["RS1"]), "RS2": len(groups["RS2"])}) + [None]
+        chains = {"RS1": parts.Chain("VRECT", "s1", reverse=True), "RS2": parts.Chain("VRECT", "s2")}
+        rows = [parts.ResistorRow(canvas, unit["w"], unit["l"], slots, chains, "GND")]
+        for prefix in ("RS3", "RS5"):
             unit = sizes[groups[prefix][0]]
-            start, end = CHAINS[prefix]
-            rows.append(ResistorRow(canvas, unit["w"], unit["l"], [prefix] * len(groups[prefix]),
-                                    {prefix: (start, end, "top", track, False)}))
+            rows.append(parts.ResistorRow(canvas, unit["w"], unit["l"], [prefix] * len(groups[prefix]),
+                                          {prefix: parts.Chain(*CHAINS[prefix])}, "GND"))
         x = self.devices["MP1"].row.x0 + 2.5
         for row in rows:
             row.place(place.snap(x), band_bottom)
@@ -946,9 +517,8 @@ class Floorplan:
         rows = []
         for prefix in ("RV", "RO"):
             unit = sizes[groups[prefix][0]]
-            start, end = CHAINS[prefix]
-            rows.append(ResistorRow(canvas, unit["w"], unit["l"], [prefix] * len(groups[prefix]),
-                                    {prefix: (start, end, "top", 0, False)}))
+            rows.append(parts.ResistorRow(canvas, unit["w"], unit["l"], [prefix] * len(groups[prefix]),
+                                          {prefix: parts.Chain(*CHAINS[prefix])}, "GND"))
         # align the rows on the right, so that RV's vbg end rises clear of RO
         right = array.right + 0.5 + max(row.width for row in rows)
         y = array.bottom
@@ -982,8 +552,9 @@ class Floorplan:
                 self.vref_x = (x + LANE / 2 - PAD, x + LANE / 2)
                 self.strip_right = max(self.strip_right, x + LANE / 2)
         spine = array.spines["vbg"]
-        self.wires.via("Metal4", spine - SPINE / 2, self.vbg_hop - LANE / 2, spine + SPINE / 2, self.vbg_hop + LANE / 2)
-        self.vbg_hop_left = spine - SPINE / 2
+        self.wires.via("Metal4", spine - parts.SPINE / 2, self.vbg_hop - LANE / 2, spine + parts.SPINE / 2,
+                       self.vbg_hop + LANE / 2)
+        self.vbg_hop_left = spine - parts.SPINE / 2
 
     # start-up devices and the weak pull-ups over the VRECT bus
 
@@ -1014,7 +585,7 @@ class Floorplan:
 
         # gate MPS and MP5 from one stack at the left, tied to the ring
         pad = mps.row.gate(canvas, "top", gate_stack, metal="Metal3")
-        gate_bar(canvas, mp5.row, "top", mps.row.gates[-1][1])
+        parts.gate_bar(canvas, mp5.row, "top", mps.row.gates[-1][1])
         wires.rect("Metal3", "GND", RING_WIDTH / 2, pad[0], gate_stack[1], pad[1])
         wires.shapes["Metal2"].append(("GND", (gate_stack[0], pad[0], gate_stack[1], pad[1])))
 
@@ -1136,7 +707,7 @@ class Floorplan:
         cc, cv = caps["CC"], caps["CV"]
         landing_y = (cv.top[3] + 2.0, cv.top[3] + 2.0 + PAD)
         self.land("vbg", landing_y, cc.top)
-        wires.vline("Metal4", "vbg", tracks["vbg"], landing_y[0], max(pad[1] for _, pad in self.vbg_gates))
+        wires.vline("Metal4", "vbg", tracks["vbg"], landing_y[0], max(pad[1] for _, pad in self.vbg_gates), TRACK)
         wires.hline("Metal5", "vbg", self.vbg_hop, self.vbg_hop_left, tracks["vbg"] + TRACK / 2, LANE)
         wires.via("Metal4", tracks["vbg"] - TRACK / 2, self.vbg_hop - LANE / 2, tracks["vbg"] + TRACK / 2,
                   self.vbg_hop + LANE / 2)
@@ -1158,8 +729,8 @@ class Floorplan:
         # run c2 onto CC's bottom plate
         spine = array.spines["c2"]
         y = array.spine_low + 0.6
-        wires.hline("Metal5", "c2", y, spine - SPINE / 2, cc.bottom[0] + 1.0, LANE)
-        wires.via("Metal4", spine - SPINE / 2, y - LANE / 2, spine + SPINE / 2, y + LANE / 2)
+        wires.hline("Metal5", "c2", y, spine - parts.SPINE / 2, cc.bottom[0] + 1.0, LANE)
+        wires.via("Metal4", spine - parts.SPINE / 2, y - LANE / 2, spine + parts.SPINE / 2, y + LANE / 2)
 
         # join vcasc to the cascode gates, MP4's drain, the start-up row and CV
         stack, pad = self.vcasc_gate
@@ -1174,7 +745,7 @@ class Floorplan:
             fail(f"CV is too short to land vcasc under the vbg strap to CC")
         self.land("vcasc", cv_landing, cv.top)
         low = min(pad[0], cv_landing[0])
-        wires.vline("Metal4", "vcasc", tracks["vcasc"], low, self.vcasc_top[3])
+        wires.vline("Metal4", "vcasc", tracks["vcasc"], low, self.vcasc_top[3], TRACK)
         for box in ((0, pad[0], 0, pad[1]), drain, self.vcasc_top):
             wires.via("Metal3", tracks["vcasc"] - TRACK / 2, box[1], tracks["vcasc"] + TRACK / 2, box[3])
 
@@ -1186,7 +757,7 @@ class Floorplan:
         wires.via("Metal4", tracks["x"] - TRACK / 2, lane - LANE / 2, tracks["x"] + TRACK / 2, lane + LANE / 2)
         drain = self.ms1_drain
         upper = (drain[1] + drain[3]) / 2
-        wires.vline("Metal4", "x", tracks["x"], lane - LANE / 2, upper + LANE / 2)
+        wires.vline("Metal4", "x", tracks["x"], lane - LANE / 2, upper + LANE / 2, TRACK)
         wires.via("Metal4", tracks["x"] - TRACK / 2, upper - LANE / 2, tracks["x"] + TRACK / 2, upper + LANE / 2)
         x = drain[0] + 0.5
         wires.hline("Metal5", "x", upper, x - LANE / 2, tracks["x"] + TRACK / 2, LANE)
@@ -1253,7 +824,7 @@ class Floorplan:
         for x1, x2 in ((0.0, RING_WIDTH), (right - RING_WIDTH, right)):
             for metal in place.METALS[1:5]:
                 canvas.rect(metal, x1, 0.0, x2, top)
-            join(canvas, "Metal1", "Metal5", x1, inset, x2, top - inset)
+            parts.join(canvas, "Metal1", "Metal5", x1, inset, x2, top - inset)
         canvas.stack("Metal1", "Metal5", inset, top - RING_WIDTH, right - inset, top)
         for metal in place.METALS[1:5]:
             canvas.rect(metal, 0.0, top - RING_WIDTH, right, top)
@@ -1273,12 +844,14 @@ def main():
     if not gds_path:
         fail("no output given (use -rd gds=PATH)")
     sizes_path = arguments.get("sizes")
-    sizes, groups = read_sizes(sizes_path)
-    print(f"bandgap: sizes from {sizes_path}")
-
-    canvas = place.Canvas(CELL)
-    floorplan = Floorplan(canvas, sizes, groups)
-    floorplan.draw()
+    try:
+        sizes, groups = read_sizes(sizes_path)
+        print(f"bandgap: sizes from {sizes_path}")
+        canvas = place.Canvas(CELL)
+        floorplan = Floorplan(canvas, sizes, groups)
+        floorplan.draw()
+    except parts.LayoutError as error:
+        fail(str(error))
     for line in floorplan.report:
         print(f"bandgap: {line}")
     canvas.write(gds_path)
