@@ -291,3 +291,10 @@ the order of work that will cover it.
        is 8.28 pC for the chosen window (the row holds 8.27 pC, rounded
        down), and the link study of this commit
        measured 0.99 to 6.04 pC on the schematics.
+   * - 24
+     - The reference leaves the scaled VOUT band in the link's light-load
+       bursts, over ref_burst's first µs and in some ss_hot mismatch
+       samples.
+     - blocks the specification
+     - Open, listed in signoff/pending.
+     - Not covered: ref_burst judges only the second µs.
