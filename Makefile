@@ -49,9 +49,15 @@ link-report: size
 link-study:
 	$(CUNLINK) study $(SPEC) --report doc/link_study.md --study doc/link_study.tcl
 
+LAYOUT_CELLS := power_osc rectifier reservoir bandgap
+
+# The kit rules run on every cell before the make fails, so one report shows every miss
 check-layout:
 	$(PYTHON_EXE) checks/guard_ring.py $(BUILD)/gds/power_osc.gds --cell power_osc --ground GND
 	$(PYTHON_EXE) checks/guard_ring.py $(BUILD)/gds/rectifier.gds --cell rectifier --ground GND
+	status=0; for cell in $(LAYOUT_CELLS); do \
+		$(PYTHON_EXE) checks/kit_rules.py $(BUILD)/gds/$$cell.gds --cell $$cell || status=1; \
+	done; exit $$status
 
 signoff: all
 	signoff run signoff/cunlink.toml
@@ -59,6 +65,8 @@ signoff: all
 test: all
 	CUNLINK_BUILD=build tclsh tests/all.tcl
 	CUNLINK_OSC_GDS=$(BUILD)/gds/power_osc.gds $(PYTHON_EXE) -m unittest -v tests/test_guard_ring.py
+	CUNLINK_OSC_GDS=$(BUILD)/gds/power_osc.gds $(PYTHON_EXE) -m unittest -v tests/test_kit_rules.py
+	$(MAKE) check-layout
 
 clean:
 	rm -rf build

@@ -67,6 +67,12 @@ TM1_SPACE = 1.7
 CROSS_CLEARANCE = 1.7
 MIM_GAP = 2.0
 
+# Keep wide metal 0.24 um apart, because lines over 0.39 um wide that run side by side for more than 1 um need it (Mn.e).
+WIDE_SPACE = 0.24
+
+# substrate taps beside the pair rows, um
+ROW_TAP_GAP = 1.0
+
 # kick row and delay chain, um
 KICK_GAP = 1.0
 CHAIN_GAP = 1.0
@@ -357,7 +363,7 @@ class Floorplan:
                 if index == 1 and row["bottom"] == "S":
                     ground_top = self.ground_stripes([(lower["y0"], lower["mid"] - BUS_SPLIT)])[-1][1]
                     feed_top = self.feed_low(ground_top, lower["y1"]) + FEED_HEIGHT
-                    y = max(y, feed_top + 0.21 + reach("S"))
+                    y = max(y, feed_top + WIDE_SPACE + reach("S"))
             row["y0"] = place.snap(y)
             row["y1"] = place.snap(y + row["device"].finger_width)
             row["mid"] = place.snap((row["y0"] + row["y1"]) / 2)
@@ -488,7 +494,7 @@ class Floorplan:
 
     def feed_low(self, ground_top, crossing_top):
         """Lowest edge of the load feeds, a TopMetal1 space over the GND stripe and clear of the TAIL crossing."""
-        return place.snap(max(ground_top + TM1_SPACE, crossing_top + 0.21))
+        return place.snap(max(ground_top + TM1_SPACE, crossing_top + WIDE_SPACE))
 
     def stripes(self, intervals):
         return place.merge_stripes(intervals, self.stripe_height, TM1_SPACE)
@@ -543,6 +549,7 @@ class Floorplan:
         keepouts = [(-hi - 0.3, -lo + 0.3) for lo, hi in self.ties]
         stubs = {"LPG": [], "ENDB": [], "GND": []}
         drops = []
+        row_taps = 0
         totals = {}
         for row in self.plan:
             totals[row["device"].name] = totals.get(row["device"].name, 0) + row["fingers_by_half"][half]
@@ -559,6 +566,8 @@ class Floorplan:
             if abs(placed.length - length) > 0.011 or abs(placed.pitch - device.pitch) > 0.006:
                 fail(f"{device.kind} PCell drew a {placed.length:.3f} um row where {length:.3f} um was planned")
             placed.strap(view, row["own"], min(0.44, placed.pitch - 0.3))
+            if device is self.devices["MN"] and self.draw_row_tap(view, row, -(self.row_inner + length)):
+                row_taps += 1
             if device is self.devices["MEN"]:
                 drops += self.draw_footer(view, half, placed)
                 continue
@@ -567,6 +576,9 @@ class Floorplan:
             pad = placed.gate(view, gate_side, (-self.stack_outer, -self.stack_inner))
             view.rect("Metal4", -self.stack_inner - 0.01, pad[0], -self.center_inner, pad[1])
             stubs[gate].append(pad)
+
+        if half == 0:
+            self.report.append(f"substrate taps from the ring to {row_taps} pair rows a half")
 
         # draw the kick row clear of the code drops
         self.draw_kick(view, half, stubs, [(x0 - DROP_KEEPOUT, x1 + DROP_KEEPOUT) for x0, x1 in drops])
@@ -664,11 +676,26 @@ class Floorplan:
         view.label("TopMetal1", drain_net, -self.edge_outer, cap_top - 2.0, -self.edge_inner, cap_top)
         return stubs
 
+    def draw_row_tap(self, view, row, row_outer):
+        """Substrate tap from the guard ring in to the outer end of a pair row, at the row's middle."""
+        ring = -self.ring_inner_x
+        end = row_outer - ROW_TAP_GAP
+        low, high = row["mid"] - TAP_HEIGHT / 2, row["mid"] + TAP_HEIGHT / 2
+        if end - ring < 1.0:
+            return False
+
+        # Join the ring without contacts for the first 0.3 um, because the ring's own contacts sit beside it.
+        for layer in ("Activ", "Metal1"):
+            view.rect(layer, ring, low, ring + 0.3, high)
+        view.rect("pSD", ring, low - 0.1, ring + 0.3, high + 0.1)
+        place.tap_strip(view, ring + 0.3, low, end, high, p_type=True)
+        return True
+
     def draw_load(self, view, name, pads):
         """One delay load: top plate fed from the stack under it, bottom plate tied down to the GND stripe."""
         low, high = self.feed[1], self.feed[3]
         for pad in pads:
-            if pad[0] < high + 0.21 and pad[1] > low - 0.21:
+            if pad[0] < high + WIDE_SPACE and pad[1] > low - WIDE_SPACE:
                 fail(f"a gate stub at y {pad[0]:.2f} um crosses the {name} feed stack")
 
         load = self.load

@@ -128,6 +128,17 @@ The rows below are part of one run of `cunlink analyze specs/supply_tile.tcl` (R
 
 `cunlink check-model` holds every computed figure against an ngspice AC run of the same subcircuit within 15%, reads L_P, L_S, Q_P, Q_S and k back from Z11, Z22 and Z21 within 1%, and checks the DC loss with an operating point. A miss is listed and does not stop the flow. `doc/link_check.md` is the report of the default specification (renew it with `make link-report`). It shows where the simplified expressions stop holding, mostly near and above the secondary resonance, and that the simulation supports the secondary-side form of Eq. A.10.
 
+## Layout checks
+
+`make check-layout` runs the project's own layout checks, and `make test` runs them too. `checks/guard_ring.py` checks that a closed p+ ring tied to GND surrounds every MOS of `power_osc` and `rectifier`. `checks/kit_rules.py` holds every cell to two groups of the kit's rules that the kit's KLayout deck, which `signoff` runs, lets through in some layouts:
+
+| Rule | What is checked | Where the kit's deck lets it through |
+|---|---|---|
+| M1.e and M1.f, Mn.e and Mn.f on Metal2 to Metal5 | the larger space beside a wide line over a long parallel run (Mn.e: 0.24 µm beside a line over 0.39 µm wide for more than 1 µm) | both lines are wide |
+| LU.b | every part of N+ Activ outside NWell lies within 20 µm of a substrate tie | any part of the same N+ region lies within reach |
+
+The check reads the values from the kit's rule file under `PDK_ROOT`. In `power_osc` the delay-load feeds keep 0.24 µm from the wide TAIL crossing and gate lines, and a substrate tap runs in from the guard ring to the outer end of each pair row, whose far ends are otherwise more than 20 µm from the ring and from the tap on the axis.
+
 ## Folders
 
 | Folder | Contents |
