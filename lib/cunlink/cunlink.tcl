@@ -160,6 +160,11 @@ proc cunlink::cmd_layout {spec build options} {
         fail "PDK_ROOT is not set"
     }
     set ::env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
+
+    # Give KLayout a temporary folder of this build's own, because the kit's PCell library writes and deletes
+    # fixed file names there, and KLayout runs that start together in one folder lose their PCells.
+    set temporary [file normalize [file join $build tmp]]
+    file mkdir $temporary
     foreach cell {power_osc rectifier reservoir bandgap} {
         set sizes [file join $build sizes $cell.json]
         if {![file readable $sizes]} {
@@ -169,7 +174,7 @@ proc cunlink::cmd_layout {spec build options} {
         file mkdir [file dirname $gds]
         file delete $gds
         set script [file join $root layout $cell.py]
-        if {[catch {exec klayout -zz -r $script -rd sizes=$sizes -rd gds=$gds 2>@1} output]} {
+        if {[catch {exec env TMPDIR=$temporary klayout -zz -r $script -rd sizes=$sizes -rd gds=$gds 2>@1} output]} {
             # Tcl adds its own line after the script's message, so report the script's
             set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] "child process exited abnormally"]
             fail "layout of $cell failed: [lindex $lines end]"
