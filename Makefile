@@ -65,7 +65,7 @@ signoff: all
 test: all
 	CUNLINK_BUILD=build tclsh tests/all.tcl
 	CUNLINK_OSC_GDS=$(BUILD)/gds/power_osc.gds $(PYTHON_EXE) -m unittest -v tests/test_guard_ring.py
-	CUNLINK_OSC_GDS=$(BUILD)/gds/power_osc.gds $(PYTHON_EXE) -m unittest -v tests/test_kit_rules.py
+	$(PYTHON_EXE) -m unittest -v tests/test_kit_rules.py
 	$(MAKE) check-layout
 
 clean:

@@ -458,7 +458,7 @@ class Floorplan:
         ]
         if max(self.pickup_y) + PICKUP_HALF + 0.21 > self.chain_in_y - CHAIN_PAD:
             fail("the delay chain's NMOS are too narrow to pick up E1 and E2 below the EN feed")
-        if self.feed[3] + 0.21 > min(self.pickup_y) - PICKUP_HALF:
+        if self.feed[3] + WIDE_SPACE > min(self.pickup_y) - PICKUP_HALF:
             fail("the delay chain sits too low to feed CD1 and CD2 from below")
         self.report.append(f"delay loads {load['w']} x {load['l']} um at x {self.load_x:.2f} to "
                            f"{self.load_x + load['w']:.2f} um and mirrored, y {self.load_y:.2f} to "
@@ -617,7 +617,8 @@ class Floorplan:
                 )
                 layers = min(3, max(1, math.ceil(current / (place.CURRENT["Metal3"] * (y1 - y0)))))
                 metals = place.METALS[2:2 + layers]
-                if "Metal5" in metals and y0 < self.load_metal5[1] + 0.21 and y1 > self.load_metal5[0] - 0.21:
+                low, high = self.load_metal5
+                if "Metal5" in metals and y0 < high + WIDE_SPACE and y1 > low - WIDE_SPACE:
                     fail(f"the drain bus at y {y0:.2f} um needs Metal5 where CD1 and CD2 have their bottom plates")
                 view.rect("Metal3", -self.edge_outer, y0, x_inner, y1)
                 view.vias("Metal3", -self.edge_outer, y0, -self.edge_inner, y1)

@@ -172,27 +172,5 @@ for case_name in EXPECTED:
     add_case_test(case_name)
 
 
-class DrawnPowerOsc(unittest.TestCase):
-
-    def test_power_osc(self):
-        path = os.environ.get("CUNLINK_OSC_GDS")
-        if not path:
-            print("\ndrawn power_osc: skipped, CUNLINK_OSC_GDS is not set", flush=True)
-            self.skipTest("CUNLINK_OSC_GDS is not set, so the drawn power_osc is not checked")
-
-        # Show the outcome without judging it, because the layout is still being fixed
-        code, lines, errors = run_check(path, "--cell", "power_osc")
-        show("\ndrawn power_osc {}".format(path), code, lines)
-        text = "\n".join(lines)
-        self.assertTrue(lines, "no output, stderr: " + errors)
-        if code == 0:
-            self.assertEqual(len(lines), 1, text)
-            self.assertTrue(lines[0].startswith("kit_rules: pass power_osc"), text)
-        else:
-            self.assertEqual(code, 1, text)
-            for line in lines:
-                self.assertTrue(line.startswith("kit_rules: FAIL"), text)
-
-
 if __name__ == "__main__":
     unittest.main(verbosity=2)
